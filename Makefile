@@ -1,0 +1,47 @@
+# rioloop build and sign-off
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CELL := pwl_cell
+NETLIST := build/netlist/$(CELL).spice
+GDS := build/layout/$(CELL).gds
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all venv lock netlist benches layout signoff test clean
+
+all: benches layout
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# copy the locked specification; signoff/pending is the project's own after the first copy
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+netlist: venv
+	$(PY) -m rioloop netlist
+
+benches: netlist
+	$(PY) -m rioloop benches
+
+layout: netlist
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rioloop/layout.py \
+		-rd netlist=$(NETLIST) -rd design=design/$(CELL).toml -rd output=$(GDS)
+
+signoff: benches layout
+	signoff run signoff/$(CELL).toml
+
+test: venv
+	$(PY) -m pytest -v
+
+clean:
+	rm -rf build

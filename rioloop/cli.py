@@ -1,0 +1,28 @@
+"""rioloop command line"""
+
+import argparse
+import sys
+
+from . import decks, design
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rioloop")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("netlist", help="render the schematic netlist into build/netlist")
+    commands.add_parser("benches", help="render the testbenches into build/benches")
+    commands.add_parser("cases", help="print the table of the paper's two programmings")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "netlist":
+            decks.render_netlist()
+        elif args.command == "benches":
+            decks.render_benches()
+        elif args.command == "cases":
+            from . import cases
+            sys.stdout.write(cases.table())
+    except design.DesignError as error:
+        print(f"rioloop: {error}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,39 @@
+"""Netlist and testbench rendering"""
+
+from pathlib import Path
+
+import jinja2
+
+from . import ROOT, design as design_file
+from .model import PROGRAMMINGS
+
+BUILD = ROOT / "build"
+TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def cell_netlist(design):
+    return TEMPLATES.get_template("pwl_cell.spice.j2").render(**design)
+
+
+def dc_bench(design, programming):
+    p = programming
+    return TEMPLATES.get_template("dc.sp.j2").render(
+        **design, bench=f"dc_{p.name}", ih=p.ih, il=p.il, ir=p.ir, start=p.start, stop=p.stop, step=p.step)
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    return path
+
+
+def render_netlist(design=None, build=BUILD):
+    design = design or design_file.load()
+    return write(Path(build) / "netlist" / f"{design['cell']['name']}.spice", cell_netlist(design))
+
+
+def render_benches(design=None, build=BUILD):
+    design = design or design_file.load()
+    return [write(Path(build) / "benches" / f"dc_{p.name}.sp", dc_bench(design, p)) for p in PROGRAMMINGS.values()]

@@ -1,0 +1,129 @@
+"""Figures of a DC sweep of the cell"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .model import PROGRAMMINGS, Programming
+
+COLUMNS = ("i1", "i2", "v(ix)", "v(xdut.c1)", "v(xdut.c2)", "v(xdut.e12)", "v(xdut.b1)", "v(xdut.b2)", "v(xdut.e34)")
+
+# Points that stand within this share of a step of a region's edge belong to it.
+GRID_TOLERANCE = 1e-3
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_sweep(path, programming):
+    """The sweep as {column: array}, from wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"sweep file {path} does not exist")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"sweep file {path} is empty")
+    header, rows = lines[0], lines[1:]
+    if len(header) < 2 or header[1:] != list(COLUMNS):
+        raise MeasureError(f"sweep file {path}: header {' '.join(header)!r} is not the sweep and {' '.join(COLUMNS)}")
+    table = []
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"sweep file {path}, line {number}: {len(row)} fields where the header has {len(header)}")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise MeasureError(f"sweep file {path}, line {number}: not a row of numbers: {' '.join(row)!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"sweep file {path}, line {number}: a value is not finite: {' '.join(row)!r}")
+        table.append(values)
+    data = np.array(table).reshape(-1, len(header))
+    expected = programming.sweep()
+    if len(data) != len(expected) or not np.allclose(data[:, 0], expected, rtol=0, atol=programming.step * GRID_TOLERANCE):
+        raise MeasureError(f"sweep file {path}: {len(data)} points, where the sweep of {programming.name} has {len(expected)} "
+                           f"from {expected[0]:.4g} A to {expected[-1]:.4g} A")
+    return {"ix": data[:, 0]} | {name: data[:, index + 1] for index, name in enumerate(COLUMNS)}
+
+
+def _line(x, y, what):
+    if len(x) < 2 or np.ptp(x) == 0:
+        raise MeasureError(f"{what} has {len(x)} points, too few for a fitted line")
+    slope, offset = np.polyfit(x, y, 1)
+    return slope, offset
+
+
+def _crossing(first, second, what):
+    if first[0] == second[0]:
+        raise MeasureError(f"{what}: the fitted lines are parallel and never cross")
+    return (second[1] - first[1]) / (first[0] - second[0])
+
+
+def figures(sweep, programming):
+    """Every figure of the DC bench, from a sweep given as {column: array}."""
+    p = programming
+    ix, i1, i2 = sweep["ix"], sweep["i1"], sweep["i2"]
+    tolerance = p.step * GRID_TOLERANCE
+    left = ix <= p.il - p.span / 10 + tolerance
+    right = ix >= p.ir + p.span / 10 - tolerance
+    if not left.any() or not right.any():
+        raise MeasureError(f"the sweep reaches neither I_L - S/10 nor I_R + S/10 of {p.name}")
+
+    # ramps between 10 and 90 percent of I_H
+    ramps = {}
+    for name, current, sense in (("i1", i1, -1), ("i2", i2, 1)):
+        chosen = (current >= 0.1 * p.ih) & (current <= 0.9 * p.ih)
+        ramps[name] = _line(ix[chosen], current[chosen], f"the ramp of {name}")
+    slope_error = max(abs(ramps["i1"][0] / (-p.slope) - 1), abs(ramps["i2"][0] / p.slope - 1)) * 100
+
+    # breakpoints against the fitted plateau and off levels of the same output
+    levels = {("i1", "left"): _line(ix[left], i1[left], "the plateau of i1"),
+              ("i1", "right"): _line(ix[right], i1[right], "the off level of i1"),
+              ("i2", "left"): _line(ix[left], i2[left], "the off level of i2"),
+              ("i2", "right"): _line(ix[right], i2[right], "the plateau of i2")}
+    shifts = {}
+    for (name, side), level in levels.items():
+        point = _crossing(ramps[name], level, f"breakpoint {name} {side}")
+        nominal = p.il if side == "left" else p.ir
+        shifts[f"{name}_{side}_shift_pct"] = (point - nominal) / p.span * 100
+
+    plateau = max(np.max(np.abs(i1[left] - p.ih)), np.max(np.abs(i2[right] - p.ih))) / p.ih * 100
+    off = max(np.max(np.abs(i2[left])), np.max(np.abs(i1[right]))) / p.ih * 100
+
+    # every HBT: Q1 and Q2 from the collectors, diode-connected Q3 and Q4 from the bases
+    e12, e34 = sweep["v(xdut.e12)"], sweep["v(xdut.e34)"]
+    vce = np.concatenate([sweep["v(xdut.c1)"] - e12, sweep["v(xdut.c2)"] - e12,
+                          sweep["v(xdut.b1)"] - e34, sweep["v(xdut.b2)"] - e34])
+    return {"slope_error_pct": slope_error,
+            "breakpoint_error_pct": max(abs(value) for value in shifts.values()),
+            **shifts,
+            "plateau_error_pct": plateau,
+            "off_output_pct": off,
+            "vce_max_v": float(np.max(vce)),
+            "ix_compliance_v": float(np.min(sweep["v(ix)"]))}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rioloop.measure", description="print the figures of a DC sweep")
+    parser.add_argument("programming", choices=sorted(PROGRAMMINGS))
+    parser.add_argument("--sweep", help="wrdata file; default $SIGNOFF_DIR/dc.txt")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = Path(args.sweep) if args.sweep else Path(folder) / "dc.txt"
+    programming: Programming = PROGRAMMINGS[args.programming]
+    try:
+        found = figures(read_sweep(path, programming), programming)
+    except MeasureError as error:
+        print(f"rioloop.measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,69 @@
+* {{ cell.name }} schematic, rendered by rioloop.decks from design/pwl_cell.toml
+{%- macro mos(kind, name, drain, gate, source, instance="") %}
+{%- set d = device[name] %}
+x{{ instance or name }} {{ drain }} {{ gate }} {{ source }} {{ "VDD" if kind == "pmos" else "VSS" }} sg13_hv_{{ kind }} w={{ "%g" % (d.fingers * d.finger_w) }}u l={{ "%g" % d.l }}u ng={{ d.fingers }}
+{%- endmacro %}
+.subckt {{ cell.name }} VDD VSS IH IL IR IX I1 I2
+
+* IX input
+{{- mos("pmos", "ix_diode", "IX", "IX", "VDD") }}
+{{- mos("pmos", "ix_copy_a", "NA", "IX", "VDD") }}
+{{- mos("pmos", "ix_copy_b", "XB", "IX", "VDD") }}
+{{- mos("pmos", "ix_cascode_b", "NB", "VBP", "XB") }}
+
+* IR input
+{{- mos("nmos", "ir_diode_cascode", "IR", "VREF", "RD") }}
+{{- mos("nmos", "ir_diode", "RD", "IR", "VSS") }}
+{{- mos("nmos", "ir_copy_cascode", "NA", "VREF", "RC") }}
+{{- mos("nmos", "ir_copy", "RC", "IR", "VSS") }}
+
+* IL input
+{{- mos("nmos", "il_diode_cascode", "IL", "VREF", "LD") }}
+{{- mos("nmos", "il_diode", "LD", "IL", "VSS") }}
+{{- mos("nmos", "il_copy_cascode", "NB", "VREF", "LC") }}
+{{- mos("nmos", "il_copy", "LC", "IL", "VSS") }}
+
+* IH input, tail and bias copies
+{{- mos("nmos", "ih_diode_cascode", "IH", "VREF", "HD") }}
+{{- mos("nmos", "ih_diode", "HD", "IH", "VSS") }}
+{{- mos("nmos", "ih_tail", "E12", "IH", "VSS") }}
+{{- mos("nmos", "ih_bias_n", "PB", "IH", "VSS") }}
+{{- mos("nmos", "ih_bias_p", "VBP", "IH", "VSS") }}
+
+* rectifier A
+{{- mos("pmos", "rect_a_diode", "NA", "NA", "VDD") }}
+{{- mos("pmos", "rect_a_copy", "B1", "NA", "VDD") }}
+
+* rectifier B and its turn-around
+{{- mos("nmos", "rect_b_diode_cascode", "NB", "VREF", "BD") }}
+{{- mos("nmos", "rect_b_diode", "BD", "NB", "VSS") }}
+{{- mos("nmos", "rect_b_copy_cascode", "NT", "VREF", "BC") }}
+{{- mos("nmos", "rect_b_copy", "BC", "NB", "VSS") }}
+{{- mos("pmos", "turn_diode", "NT", "NT", "VDD") }}
+{{- mos("pmos", "turn_copy", "B2", "NT", "VDD") }}
+
+* translinear loop, repeated unit devices
+{%- for unit in range(cell.units) %}
+xq1_{{ unit }} C1 B1 E12 VSS npn13G2
+xq2_{{ unit }} C2 B2 E12 VSS npn13G2
+xq3_{{ unit }} B1 B1 E34 VSS npn13G2
+xq4_{{ unit }} B2 B2 E34 VSS npn13G2
+{%- endfor %}
+
+* output cascodes
+{{- mos("nmos", "out_cascode", "I1", "VDD", "C1", "out_cascode_1") }}
+{{- mos("nmos", "out_cascode", "I2", "VDD", "C2", "out_cascode_2") }}
+
+* E34 holder
+{{- mos("pmos", "holder_bias_diode", "PB", "PB", "VDD") }}
+{{- mos("pmos", "holder_bias_copy", "SG", "PB", "VDD") }}
+{{- mos("pmos", "holder_reference_copy", "VREF", "PB", "VDD") }}
+{{- mos("nmos", "holder_follower", "SG", "VREF", "E34") }}
+{{- mos("nmos", "holder_replica", "VREF", "VREF", "RT") }}
+{{- mos("nmos", "holder_shunt", "E34", "SG", "VSS") }}
+xholder_reference RT VSS VSS rppd w={{ "%g" % resistor.holder_reference.w }}u l={{ "%g" % resistor.holder_reference.l }}u
+xholder_compensation SG VSS cap_cmim w={{ "%g" % capacitor.holder_compensation.w }}u l={{ "%g" % capacitor.holder_compensation.l }}u
+
+* cascode bias
+{{- mos("pmos", "cascode_bias_p", "VBP", "VBP", "VDD") }}
+.ends {{ cell.name }}
