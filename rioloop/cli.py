@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import decks, design
+from . import decks, design, ngspice
 
 
 def main(argv=None):
@@ -12,6 +12,7 @@ def main(argv=None):
     commands.add_parser("netlist", help="render the schematic netlist into build/netlist")
     commands.add_parser("benches", help="render the testbenches into build/benches")
     commands.add_parser("cases", help="print the table of the paper's two programmings")
+    commands.add_parser("time", help="time one single-thread run of each DC bench at three corners")
     args = parser.parse_args(argv)
 
     try:
@@ -22,7 +23,10 @@ def main(argv=None):
         elif args.command == "cases":
             from . import cases
             sys.stdout.write(cases.table())
-    except design.DesignError as error:
+        elif args.command == "time":
+            from . import timing
+            sys.stdout.write(timing.report())
+    except (design.DesignError, ngspice.SimulationError) as error:
         print(f"rioloop: {error}", file=sys.stderr)
         return 2
     return 0

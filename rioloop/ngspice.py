@@ -1,0 +1,150 @@
+"""Batch ngspice runs"""
+
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ROOT
+
+KIT = "ihp-sg13g2"
+LIMITS = ROOT / "signoff" / "pwl_cell.limits.toml"
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                    r"no such command|unable to open|could not find a valid modelname|undefined parameter|"
+                    r"too (few|many) parameters for subcircuit|iteration limit reached|singular matrix")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+    def at(self, vdd=None, temp=None):
+        return Corner(self.name, self.process, self.vdd if vdd is None else vdd, self.temp if temp is None else temp,
+                      self.res, self.cap, self.hbt)
+
+    def label(self):
+        return f"{self.name}_{self.temp:g}C_{self.vdd:g}V".replace("-", "m")
+
+
+def corners(path=LIMITS):
+    """The specification's corners, by name."""
+    table = tomllib.loads(Path(path).read_text())
+    return {entry["name"]: Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"],
+                                  entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"))
+            for entry in table["corner"]}
+
+
+def kit_root(kit=KIT):
+    if kit != KIT:
+        raise SimulationError(f"kit {kit!r} is not supported: rioloop simulates {KIT} only")
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    if not (root / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise SimulationError(f"kit {kit} has no ngspice set-up under {root}")
+    return root
+
+
+def header(corner, seed=None, kit=KIT):
+    """Model cards of the kit for a corner; a seed draws one mismatch sample."""
+    models = kit_root(kit) / "libs.tech" / "ngspice" / "models"
+    end = "_mismatch" if seed else ""
+    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
+                "CAP": f"cap_{corner.cap}", "HBT": f"hbt_{corner.hbt}"}
+    lines = [f".lib {models}/corner{file}.lib {section}{end}" for file, section in sections.items()]
+    lines += [f".option seed={seed or 1}", f".temp {corner.temp:g}"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Run:
+    """One simulation: a deck body (no title, models or .end) and the files that it needs beside it."""
+
+    name: str
+    body: str
+    corner: Corner
+    files: dict = field(default_factory=dict)
+    seed: int = None
+    minutes: float = 10.0
+
+
+@dataclass
+class Outcome:
+    run: Run
+    folder: Path
+    log: str
+    seconds: float
+    errors: list
+
+    @property
+    def ok(self):
+        return not self.errors
+
+    @property
+    def stepping(self):
+        return sorted({word for word in ("gmin", "source") if re.search(rf"(?i)starting .*{word} stepping|{word} stepping completed", self.log)})
+
+
+def run_one(run, folder, kit=KIT):
+    """Run one deck in its own folder, single-threaded."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    for name, text in run.files.items():
+        (folder / name).write_text(text)
+    body = run.body if "set num_threads=1" in run.body else run.body.replace(".control", ".control\nset num_threads=1", 1)
+    # Set the supply after the body, because a bench holds its own default and the last .param wins.
+    supply = f".param vdd={run.corner.vdd:g}"
+    (folder / "deck.sp").write_text(f"* {run.name} at {run.corner.label()}\n{header(run.corner, run.seed, kit)}{body}\n{supply}\n.end\n")
+    environment = os.environ | {"PDK": kit, "PDK_ROOT": str(kit_root(kit).parent), "OMP_NUM_THREADS": "1"}
+    start = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=run.minutes * 60)
+        log, code = done.stdout + done.stderr, done.returncode
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        log, code = f"ngspice had not finished after {run.minutes} minutes", -1
+    seconds = time.monotonic() - start
+    (folder / "run.log").write_text(log)
+    errors = sorted({match.group(0).strip() for match in ERRORS.finditer(log)})
+    if code != 0:
+        errors.append(f"exit code {code}")
+    return Outcome(run, folder, log, seconds, errors)
+
+
+def _work(job):
+    run, folder, kit = job
+    return run_one(run, folder, kit)
+
+
+def run_batch(runs, folder, workers=None, kit=KIT):
+    """Run decks over a process pool, one folder a run; results in the order given."""
+    folder = Path(folder)
+    workers = workers or max(1, min(len(runs), os.cpu_count() or 1))
+    jobs = [(run, folder / f"{index:04d}_{run.name}", kit) for index, run in enumerate(runs)]
+    if workers == 1:
+        return [_work(job) for job in jobs]
+    with ProcessPoolExecutor(workers) as pool:
+        return list(pool.map(_work, jobs))
+
+
+def strip_title(deck):
+    """A bench's text without its title line and .end, for Run.body."""
+    lines = deck.splitlines()[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")

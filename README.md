@@ -1,0 +1,42 @@
+# rioloop
+
+rioloop sizes, draws and signs off a bipolar translinear piecewise-linear current cell on IHP SG13G2. The cell (`pwl_cell`) is the elementary circuit of the Iasi paper on programmable nonlinear functions (section 3, the bipolar version). Q1 and Q2 are emitter-coupled on a tail of I_H, diode-connected Q3 and Q4 drive their bases, and two rectifying mirrors feed Q3 and Q4 with (I_R - ix)/K and (ix - I_L)/K. The outputs are then i1 = -m (ix - I_R) and i2 = m (ix - I_L) with m = I_H / (I_R - I_L), flat at 0 and I_H outside [I_L, I_R]. The loop is made of npn13G2 unit devices, the mirrors of sg13_hv devices, and the cell runs from one 1.8 V supply.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IH | current into the cell | height of the functions |
+| IL, IR | current into the cell | left and right breakpoints |
+| IX | current out of the cell | input, drawn by the sensor |
+| I1, I2 | current into the cell | falling and rising outputs |
+
+## Set-up
+
+On a fresh machine, from the repository's root, this builds the netlists, benches and layout from source and runs the whole sign-off:
+
+    make signoff
+
+and this runs the tests:
+
+    make test
+
+Both create the project's virtual environment (.venv) with Jinja2, NumPy, SciPy and pytest from PyPI. CI runs `.ci/run`, which installs what it needs, calls `make test`, then `make signoff`, and prints signoff/pending.
+
+## Sign-off
+
+The project needs the command `signoff` (see `signoff help`), which runs the kit's DRC and LVS, extracts the layout and runs the benches at every corner against the locked specification in signoff/pwl_cell.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of what is not met yet, with a reason for each row.
+
+The tools ngspice 45, KLayout, Magic and Netgen are taken where they lie on the machine, with the IHP SG13G2 kit under $PDK_ROOT.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| design/pwl_cell.toml | every size of the cell |
+| rioloop/ | the Python package, with the Jinja2 templates of the cell and the benches |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, own inputs in tests/cases, outside files in tests/fixtures, planted bugs in tests/faults |
+| doc/ | datasheet, design review table and reports |
+| build/ | everything built, never committed |
+
+`make lock` copies the locked specification from the shared folder beside the repository, and is not part of CI.
