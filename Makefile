@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv lock netlist benches layout signoff test clean
+.PHONY: all venv lock netlist benches layout layout-checks signoff test clean
 
 all: benches layout
 
@@ -37,7 +37,12 @@ layout: netlist
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rioloop/layout.py \
 		-rd netlist=$(NETLIST) -rd design=design/$(CELL).toml -rd output=$(GDS)
 
-signoff: benches layout
+# own checks of the built layout: common centroid, LU.b and wide-metal spacing
+layout-checks: layout
+	$(PY) -m rioloop.centroid $(GDS)
+	$(PY) -m rioloop.rules $(GDS)
+
+signoff: benches layout-checks
 	signoff run signoff/$(CELL).toml
 
 test: venv

@@ -13,6 +13,8 @@ def main(argv=None):
     commands.add_parser("benches", help="render the testbenches into build/benches")
     commands.add_parser("cases", help="print the table of the paper's two programmings")
     commands.add_parser("time", help="time one single-thread run of each DC bench at three corners")
+    worst = commands.add_parser("worst", help="print the worst value of each row at each corner of a signoff values.csv")
+    worst.add_argument("values")
     args = parser.parse_args(argv)
 
     try:
@@ -26,7 +28,10 @@ def main(argv=None):
         elif args.command == "time":
             from . import timing
             sys.stdout.write(timing.report())
-    except (design.DesignError, ngspice.SimulationError) as error:
+        elif args.command == "worst":
+            from . import report
+            sys.stdout.write(report.table(args.values))
+    except (design.DesignError, ngspice.SimulationError, ValueError) as error:
         print(f"rioloop: {error}", file=sys.stderr)
         return 2
     return 0

@@ -7,7 +7,7 @@ from . import ROOT
 
 DESIGN = ROOT / "design" / "pwl_cell.toml"
 
-MOS = ("ix_diode", "ix_copy_a", "ix_copy_b", "ix_cascode_b",
+MOS = ("ix_diode", "ix_copy_a", "ix_copy_b", "ix_cascode_b", "ix_keeper",
        "ir_diode", "ir_diode_cascode", "ir_copy", "ir_copy_cascode",
        "il_diode", "il_diode_cascode", "il_copy", "il_copy_cascode",
        "ih_diode", "ih_diode_cascode", "ih_tail", "ih_bias_n", "ih_bias_p",
@@ -16,6 +16,14 @@ MOS = ("ix_diode", "ix_copy_a", "ix_copy_b", "ix_cascode_b",
        "turn_diode", "turn_copy", "out_cascode",
        "holder_bias_diode", "holder_bias_copy", "holder_reference_copy",
        "holder_follower", "holder_replica", "holder_shunt", "cascode_bias_p")
+
+PMOS = {"ix_diode", "ix_copy_a", "ix_copy_b", "ix_cascode_b", "rect_a_diode", "rect_a_copy", "turn_diode", "turn_copy",
+        "holder_bias_diode", "holder_bias_copy", "holder_reference_copy", "cascode_bias_p"}
+
+
+def kind(name):
+    return "pmos" if name in PMOS else "nmos"
+
 
 # The diode of each input mirror is K times its copy.
 RATIOS = (("ix_diode", "ix_copy_a"), ("ix_diode", "ix_copy_b"),

@@ -95,7 +95,10 @@ class Outcome:
 
     @property
     def stepping(self):
-        return sorted({word for word in ("gmin", "source") if re.search(rf"(?i)starting .*{word} stepping|{word} stepping completed", self.log)})
+        """How often ngspice fell back on gmin stepping, source stepping or a transient operating point."""
+        return {"gmin": len(re.findall(r"(?im)^note: starting (dynamic|true) gmin stepping", self.log)),
+                "source": len(re.findall(r"(?im)^note: starting source stepping", self.log)),
+                "transient": len(re.findall(r"(?im)^note: transient op started", self.log))}
 
 
 def run_one(run, folder, kit=KIT):

@@ -30,10 +30,11 @@ def report(folder=ROOT / "build" / "timing"):
             raise ngspice.SimulationError(f"{run.name} at {run.corner.label()} failed: {outcome.errors}; see {outcome.folder}")
         programming = PROGRAMMINGS[run.name.removeprefix("dc_")]
         found = measure.figures(measure.read_sweep(outcome.folder / "dc.txt", programming), programming)
-        stepping = " and ".join(outcome.stepping) or "none"
+        stepping = ", ".join(f"{kind} {count}" for kind, count in outcome.stepping.items() if count) or "none"
         lines.append(f"| {run.name} | {run.corner.name}, {run.corner.temp:g} C, {run.corner.vdd:g} V | {len(programming.sweep())} "
                      f"| {outcome.seconds:.2f} | {stepping} | " + " | ".join(f"{found[key]:.4g}" for key in (
                          "slope_error_pct", "breakpoint_error_pct", "plateau_error_pct", "off_output_pct", "vce_max_v", "ix_compliance_v")) + " |")
-    lines += ["", "Stepping names the operating-point aids that ngspice reported in the log (gmin or source stepping). "
-              "Every later point of a sweep starts from the solution of the point before it."]
+    lines += ["", "Stepping counts how often ngspice fell back on gmin stepping, source stepping or a transient operating point "
+              "in the run. Each sweep point starts from the solution of the point before it. A point that does not converge "
+              "from there within 400 Newton steps is solved again by dynamic gmin stepping, which also starts from it."]
     return "\n".join(lines) + "\n"

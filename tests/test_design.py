@@ -74,3 +74,11 @@ def test_missing_and_garbled_files(tmp_path):
     garbled.write_text("[cell\nname = 'pwl_cell'\n")
     with pytest.raises(DesignError, match="not valid TOML"):
         design.load(garbled)
+
+
+def test_kinds_match_the_template(sizes):
+    text = decks.cell_netlist(sizes)
+    for name in design.MOS:
+        instances = re.findall(rf"(?m)^x{name}(?:_\d)? .* sg13_hv_(\w+) ", text)
+        print(name, instances)
+        assert instances and all(found == design.kind(name) for found in instances)

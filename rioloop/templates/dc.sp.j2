@@ -3,6 +3,10 @@
 .include ../netlist/{{ cell.name }}.spice
 .param vdd=1.8
 
+* Allow 100 Newton steps per sweep point instead of 50, because the point after I_L swings NB by a few
+* hundred millivolts and failed to converge on the extracted netlist at ss, -40 C, 1.98 V with the default.
+.options itl2=100
+
 * supply and programming currents
 vdd vdd 0 {vdd}
 iih vdd ih {{ "%g" % (ih * 1e6) }}u

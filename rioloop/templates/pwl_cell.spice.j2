@@ -11,6 +11,9 @@ x{{ instance or name }} {{ drain }} {{ gate }} {{ source }} {{ "VDD" if kind == 
 {{- mos("pmos", "ix_copy_b", "XB", "IX", "VDD") }}
 {{- mos("pmos", "ix_cascode_b", "NB", "VBP", "XB") }}
 
+* IX keeper, a path for the IX node when ix is zero
+{{- mos("nmos", "ix_keeper", "IX", "IH", "VSS") }}
+
 * IR input
 {{- mos("nmos", "ir_diode_cascode", "IR", "VREF", "RD") }}
 {{- mos("nmos", "ir_diode", "RD", "IR", "VSS") }}
