@@ -37,9 +37,10 @@ layout: netlist
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rioloop/layout.py \
 		-rd netlist=$(NETLIST) -rd design=design/$(CELL).toml -rd output=$(GDS)
 
-# own checks of the built layout: common centroid, LU.b and wide-metal spacing
+# own checks of the built layout: common centroid, net labels, LU.b and wide-metal spacing
 layout-checks: layout
 	$(PY) -m rioloop.centroid $(GDS)
+	$(PY) -m rioloop.labels $(GDS)
 	$(PY) -m rioloop.rules $(GDS)
 
 signoff: benches layout-checks

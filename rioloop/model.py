@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 
 class ProgrammingError(ValueError):
@@ -105,10 +106,17 @@ def translinear(i3, i4, tail, beta=(np.inf, np.inf, np.inf, np.inf), k=1.0):
 
 # Circuit model of the cell on device tables
 
-def bisect(function, low, high, iterations=44):
+def bisect(function, low, high, iterations=40):
     """Root of an increasing function, element by element, between low and high."""
     low, high = (np.asarray(value, dtype=float) for value in (low, high))
-    shape = np.broadcast(low, high, function(low)).shape
+    first = function(low)
+    shape = np.broadcast(low, high, first).shape
+
+    # solve a single unknown with Brent's method, which needs far fewer device evaluations
+    if shape == () or shape == (1,):
+        below, above = float(np.ravel(first)[0]), float(np.ravel(function(high))[0])
+        if below < 0 < above:
+            return np.full(shape, brentq(lambda x: float(np.ravel(function(np.full(shape, x)))[0]), float(low), float(high), xtol=1e-12))
     low, high = np.broadcast_to(low, shape).copy(), np.broadcast_to(high, shape).copy()
     for _ in range(iterations):
         middle = 0.5 * (low + high)

@@ -1,6 +1,7 @@
 """Timed single-thread bench runs"""
 
 import platform
+import sys
 import subprocess
 
 from . import ROOT, decks, design as design_file, measure, ngspice
@@ -25,7 +26,7 @@ def report(folder=ROOT / "build" / "timing"):
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for run in runs:
         outcome = ngspice.run_batch([run], folder / run.corner.label(), workers=1)[0]
-        print(f"ran {run.name} at {run.corner.label()} in {outcome.seconds:.2f} s")
+        print(f"ran {run.name} at {run.corner.label()} in {outcome.seconds:.2f} s", file=sys.stderr)
         if not outcome.ok:
             raise ngspice.SimulationError(f"{run.name} at {run.corner.label()} failed: {outcome.errors}; see {outcome.folder}")
         programming = PROGRAMMINGS[run.name.removeprefix("dc_")]
@@ -36,5 +37,5 @@ def report(folder=ROOT / "build" / "timing"):
                          "slope_error_pct", "breakpoint_error_pct", "plateau_error_pct", "off_output_pct", "vce_max_v", "ix_compliance_v")) + " |")
     lines += ["", "Stepping counts how often ngspice fell back on gmin stepping, source stepping or a transient operating point "
               "in the run. Each sweep point starts from the solution of the point before it. A point that does not converge "
-              "from there within 400 Newton steps is solved again by dynamic gmin stepping, which also starts from it."]
+              "from there within 100 Newton steps is solved again by dynamic gmin stepping, which also starts from it."]
     return "\n".join(lines) + "\n"

@@ -256,18 +256,3 @@ def test_clean_layout_passes(tmp_path, capsys):
 
 
 # built cell
-
-def test_built_cell(tmp_path, capsys):
-    built = ROOT / "build" / "layout" / "pwl_cell.gds"
-    if not built.is_file():
-        pytest.skip(f"{built} is not built")
-    copy = shutil.copy(built, tmp_path / "pwl_cell.gds")
-    start = time.perf_counter()
-    code = rules.main([str(copy)])
-    seconds = time.perf_counter() - start
-    output = capsys.readouterr().out
-    print(output, f"exit {code} after {seconds:.2f} s")
-    findings = check(copy)
-    assert len(findings) == 1 + len(SPACING_RULES)
-    assert all(finding.value_um is not None or finding.note for finding in findings)
-    assert code == (0 if all(finding.passed for finding in findings) else 1)

@@ -1,0 +1,76 @@
+"""Net labels of the top cell"""
+
+import argparse
+import sys
+from pathlib import Path
+
+PINS = ("VDD", "VSS", "IH", "IL", "IR", "IX", "I1", "I2")
+PROBED = ("E12", "E34", "B1", "B2", "C1", "C2", "NA", "NB")
+
+# Metal drawing layers and their text layers (datatype 25) in SG13G2
+METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+          "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+TEXT_DATATYPE = 25
+
+
+class LabelError(ValueError):
+    pass
+
+
+def labels(path, top="pwl_cell"):
+    """{net name: [metal names]} of the texts in the top cell that sit on a shape of their own metal."""
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise LabelError(f"layout {path} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LabelError(f"layout {path} can't be read: {str(error).splitlines()[0]}") from None
+    cell = layout.cell(top)
+    if cell is None:
+        raise LabelError(f"layout {path} has no top cell {top}")
+    found = {}
+    for metal, (number, datatype) in METALS.items():
+        text_layer = layout.find_layer(number, TEXT_DATATYPE)
+        drawn_layer = layout.find_layer(number, datatype)
+        if text_layer is None:
+            continue
+        drawn = db.Region(cell.begin_shapes_rec(drawn_layer)) if drawn_layer is not None else db.Region()
+        for shape in cell.shapes(text_layer).each():
+            if not shape.is_text():
+                continue
+            point = shape.text.trans.disp
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            if not (probe & drawn).is_empty():
+                found.setdefault(shape.text.string, []).append(metal)
+    return found
+
+
+def check(path, top="pwl_cell", names=PINS + PROBED):
+    """The names that have no label on metal in the top cell."""
+    found = labels(path, top)
+    return [name for name in names if name not in found]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rioloop.labels", description="check the net labels of the top cell")
+    parser.add_argument("gds")
+    parser.add_argument("--top", default="pwl_cell")
+    args = parser.parse_args(argv)
+    try:
+        missing = check(args.gds, args.top)
+    except LabelError as error:
+        print(f"rioloop.labels: {error}", file=sys.stderr)
+        return 1
+    if missing:
+        print(f"FAIL labels: no label on metal in {args.top} for {', '.join(missing)}")
+        return 1
+    print(f"pass labels: {len(PINS)} pins and {len(PROBED)} probed nets are labelled on metal in {args.top}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

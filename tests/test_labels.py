@@ -1,0 +1,58 @@
+"""Net labels of the top cell"""
+
+import klayout.db as db
+import pytest
+
+from rioloop import labels
+from rioloop.labels import LabelError
+
+
+def labelled(path, names, off_metal=(), text_only=()):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pwl_cell")
+    metal, text = layout.layer(50, 0), layout.layer(50, 25)
+    for index, name in enumerate(names):
+        x = index * 10.0
+        if name not in off_metal:
+            top.shapes(metal).insert(db.DBox(x, 0, x + 5, 2))
+        top.shapes(text).insert(db.DText(name, db.DTrans(x + 2.5, 1)))
+    for name in text_only:
+        child = layout.create_cell("child")
+        child.shapes(metal).insert(db.DBox(0, 0, 5, 2))
+        child.shapes(text).insert(db.DText(name, db.DTrans(2.5, 1)))
+        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(500, 0)))
+    layout.write(str(path))
+    return path
+
+
+def test_every_net_labelled(tmp_path):
+    path = labelled(tmp_path / "good.gds", labels.PINS + labels.PROBED)
+    assert labels.check(path) == [] and labels.main([str(path)]) == 0
+
+
+def test_missing_label(tmp_path):
+    path = labelled(tmp_path / "missing.gds", [name for name in labels.PINS + labels.PROBED if name != "E34"])
+    print(labels.check(path))
+    assert labels.check(path) == ["E34"] and labels.main([str(path)]) == 1
+
+
+def test_label_off_metal(tmp_path):
+    path = labelled(tmp_path / "off.gds", labels.PINS + labels.PROBED, off_metal=("C2",))
+    assert labels.check(path) == ["C2"]
+
+
+def test_label_only_in_a_subcell(tmp_path):
+    names = [name for name in labels.PINS + labels.PROBED if name != "NB"]
+    path = labelled(tmp_path / "sub.gds", names, text_only=("NB",))
+    assert labels.check(path) == ["NB"]
+
+
+def test_missing_and_garbled_layout(tmp_path):
+    with pytest.raises(LabelError, match="does not exist"):
+        labels.check(tmp_path / "absent.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"garbled stream" * 8)
+    with pytest.raises(LabelError, match="can't be read"):
+        labels.check(garbled)
+    assert labels.main([str(garbled)]) == 1

@@ -1,0 +1,37 @@
+# Emitter-path resistance of the loop transistors
+
+Each ohm of wire in the emitter path of Q3 or Q4 moves the slope by about 0.46% at -40 C for the 50/350 programming, so every loop transistor's strap from its emitters to the star of E12 or E34 must stay under 1 ohm. This note checks the drawn straps by hand against the estimate that `make layout` prints.
+
+The sheet and via resistances are the kit's typical values from its interconnect technology file (sg13g2_typ.itf under libs.tech/parasitics/itf): 0.088 ohm per square on Metal2 to Metal5, 0.110 ohm per square on Metal1 and 9 ohm for each Via1, Via2 or Via3.
+
+## Drawn wiring
+
+| Part | Drawn as |
+|---|---|
+| Unit emitter pad | 8 Via1 of the PCell and 12 Via2 onto the row bar |
+| Row bar | Metal3, 1.8 um wide, one per row of 8 units at 6.7 um pitch |
+| Spine | Metal3, 10 um wide, down the middle of the array, rows 7.11 um apart |
+| Drop to the star | 25.4 um of spine for E12, 18.6 um for E34 |
+| Star | Metal4 trunk, 6 um wide, landed with 252 Via3 |
+
+## Hand calculation for Q1 (E12), typical
+
+Q1 carries its current I on 16 units, two in each half row.
+
+| Step | Calculation | Ohm |
+|---|---|---|
+| Unit vias, 16 in parallel | (9/8 + 9/12) / 16 | 0.117 |
+| Half row bar, current fed evenly along it | 0.088 x (4 x 6.7 - 5) / 1.8 / 3, carrying I/8 of the current | 0.045 |
+| Spine, rows feeding I/4 each | mean of 0, 0.047, 0.078 and 0.094 (0.0626 ohm a row step) | 0.055 |
+| Drop to the star and its landing | 0.088 x 25.4 / 10 + 9 / 252 | 0.260 |
+| Total | | 0.477 |
+
+For Q3 and Q4 (E34) the drop is 18.6 um, which gives 0.164 + 0.036 ohm for the last step and 0.417 ohm in all.
+
+## Comparison with the layout's estimate
+
+The layout script solves the same network node by node. Its figures at commit e3aa3b2 (`make layout`) are 0.472 ohm for Q1 and Q2 and 0.413 ohm for Q3 and Q4 at typical wire resistance, within 1% of the hand calculation. At the high corner that Magic's extraction uses (0.103 ohm per square and 20 ohm a via) they are 0.714 and 0.644 ohm. All four straps stay under 1 ohm.
+
+The spine, the drop and the landing are shared by the two transistors of a pair, so they only move the common emitter node. The part of each strap that the other transistor of its pair does not share is 0.127 ohm (typical) and 0.272 ohm (high), which at 100 uA is 13 to 27 uV, or 0.05% to 0.1% of a thermal voltage at 27 C.
+
+Signoff's Magic extraction gives no wire resistance to an npn13G2, so these straps are not in the netlist that signoff simulates. The project's own extractor, once written, is to carry them.

@@ -1,0 +1,23 @@
+# Layout of the cell
+
+The cell is drawn whole by `rioloop/layout.py` (`make layout`) from the rendered schematic, with the SG13_dev PCells of the kit. The HBT core sits in the middle: the Q1/Q2 array and the Q3/Q4 array, each of 4 x 8 unit npn13G2 devices (Nx = 1) in a checkerboard, point-symmetric about the array's centre, with a full ring of dummy units and a ptap guard ring. The rppd reference and the cmim of the E34 holder sit beside the arrays. The hv PMOS devices are placed in two rows above the core inside one n-well, and the hv NMOS devices in two rows below, each row with its own tie strip. Every mirror is interdigitated with its diode. Nets run on Metal2 straps, Metal3 verticals and Metal4 trunks in a channel above and a channel below the core. Every pin and every net that a testbench probes (E12, E34, B1, B2, C1, C2, NA and NB) is labelled on its Metal4 trunk in the top cell.
+
+## Size
+
+| Figure | Value | Run |
+|---|---|---|
+| Width | 250.1 um | `make layout` at commit e3aa3b2 |
+| Height | 177.9 um | `make layout` at commit e3aa3b2 |
+| Area (pwl_cell.area_um2) | 44,501 um2 | `signoff run signoff/pwl_cell.toml` at commit e3aa3b2 |
+
+The area stretch row asks for at most 10,000 um2, so the first cut misses it by a factor of 4.5. Most of the area is taken by the wide mirror devices (200 um and 400 um of width at 2 um length) and by the two HBT arrays with their dummy rings.
+
+## Checks of the layout
+
+| Check | Result | Run |
+|---|---|---|
+| Kit DRC deck, full (signoff drc) | 0 errors | `signoff run` at commit e3aa3b2 |
+| LVS with sizes (signoff lvs) | match, 100 devices and 8 ports | `signoff run` at commit e3aa3b2 |
+| Common centroid and dummy rings (`rioloop.centroid`) | centroid error 0.000 um in both arrays, no empty dummy place | `make layout-checks` |
+| Net labels in the top cell (`rioloop.labels`) | all 8 pins and 8 probed nets on metal | `make layout-checks` |
+| LU.b and wide-metal spacing (`rioloop.rules`) | largest N+ distance to a tie 12.7 um (limit 20 um), smallest space beside a wide line 0.250 um on Metal1 (limit 0.22 um) | `make layout-checks` |
