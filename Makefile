@@ -6,13 +6,14 @@ PY := $(VENV)/bin/python
 CELL := pwl_cell
 NETLIST := build/netlist/$(CELL).spice
 GDS := build/layout/$(CELL).gds
+EXTRACTED := build/pex/$(CELL).spice
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv lock netlist benches layout layout-checks signoff test clean
+.PHONY: all venv lock netlist benches layout layout-checks extract signoff test clean
 
-all: benches layout
+all: benches extract
 
 venv: $(VENV)/.installed
 
@@ -43,7 +44,11 @@ layout-checks: layout
 	$(PY) -m rioloop.labels $(GDS)
 	$(PY) -m rioloop.rules $(GDS)
 
-signoff: benches layout-checks
+# wire R and C of the built layout, on the schematic's devices and names
+extract: layout
+	$(PY) -m rioloop.extract $(GDS) --schematic $(NETLIST) --output $(EXTRACTED)
+
+signoff: benches layout-checks extract
 	signoff run signoff/$(CELL).toml
 
 test: venv

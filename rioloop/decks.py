@@ -39,10 +39,10 @@ def render_benches(design=None, build=BUILD):
     return [write(Path(build) / "benches" / f"dc_{p.name}.sp", dc_bench(design, p)) for p in PROGRAMMINGS.values()]
 
 
-def dc_run(design, programming, corner, seed=None):
-    """The DC bench as a run of rioloop.ngspice, with the cell netlist beside it."""
+def dc_run(design, programming, corner, seed=None, netlist=None):
+    """The DC bench as a run of rioloop.ngspice, with the cell netlist (the schematic unless given) beside it."""
     from .ngspice import Run, strip_title
 
     name = design["cell"]["name"]
     body = strip_title(dc_bench(design, programming)).replace(f".include ../netlist/{name}.spice", f".include {name}.spice")
-    return Run(f"dc_{programming.name}", body, corner, {f"{name}.spice": cell_netlist(design)}, seed)
+    return Run(f"dc_{programming.name}", body, corner, {f"{name}.spice": netlist or cell_netlist(design)}, seed)

@@ -25,6 +25,11 @@ def kind(name):
     return "pmos" if name in PMOS else "nmos"
 
 
+# Devices that only the cascoded breakpoint mirrors have
+MATCHING_CASCODES = ("ir_diode_cascode", "ir_copy_cascode", "il_diode_cascode", "il_copy_cascode")
+MATCHINGS = ("cascode", "plain")
+CASCODE_GATES = ("VDD", "VREF")
+
 # The diode of each input mirror is K times its copy.
 RATIOS = (("ix_diode", "ix_copy_a"), ("ix_diode", "ix_copy_b"),
           ("ir_diode", "ir_copy"), ("ir_diode_cascode", "ir_copy_cascode"),
@@ -62,16 +67,19 @@ def _positive(value, where):
 
 def check(design, path="design"):
     cell = design.get("cell")
-    if not isinstance(cell, dict) or not {"name", "ratio", "units"} <= cell.keys():
-        raise DesignError(f"{path}: [cell] needs name, ratio and units")
+    if not isinstance(cell, dict) or set(cell) != {"name", "ratio", "units", "matching", "output_cascode_gate"}:
+        raise DesignError(f"{path}: [cell] takes exactly name, ratio, units, matching and output_cascode_gate")
+    if cell["matching"] not in MATCHINGS or cell["output_cascode_gate"] not in CASCODE_GATES:
+        raise DesignError(f"{path}: cell.matching is one of {MATCHINGS} and cell.output_cascode_gate one of {CASCODE_GATES}")
     for key in ("ratio", "units"):
         if not isinstance(cell[key], int) or isinstance(cell[key], bool) or cell[key] < 1:
             raise DesignError(f"{path}: cell.{key} must be a whole number of at least 1, not {cell[key]!r}")
 
     # every MOS device of the topology, and nothing else
     devices = design.get("device", {})
-    missing = [name for name in MOS if name not in devices]
-    unknown = [name for name in devices if name not in MOS]
+    wanted = [name for name in MOS if cell["matching"] == "cascode" or name not in MATCHING_CASCODES]
+    missing = [name for name in wanted if name not in devices]
+    unknown = [name for name in devices if name not in wanted]
     if missing or unknown:
         raise DesignError(f"{path}: devices missing {missing}, unknown {unknown}")
     for name, device in devices.items():
@@ -86,6 +94,8 @@ def check(design, path="design"):
 
     # mirror ratios
     for diode, copy in RATIOS:
+        if diode not in devices:
+            continue
         one, other = devices[diode], devices[copy]
         if one["finger_w"] != other["finger_w"] or one["l"] != other["l"] or one["fingers"] != cell["ratio"] * other["fingers"]:
             raise DesignError(f"{path}: {diode} must be {cell['ratio']} times {copy} in fingers, with the same finger and length")

@@ -96,50 +96,74 @@ def _mos_deck(shapes):
     return lines, control
 
 
-def _characterise(corner, shapes, resistor):
-    body = ["* device characterisation"]
-    mos_lines, mos_control = _mos_deck(shapes)
-    body += mos_lines
-    body += ["vc c 0 1", "vbe be 0 0.8", "xq c be 0 0 npn13G2", "vr r 0 1",
-             f"xr r 0 0 rppd w={resistor['w']:g}u l={resistor['l']:g}u"]
-    control = [".control", "set wr_singlescale", "set appendwrite", "op", "print i(vr)"] + mos_control
+def _passives_deck(resistor):
+    body = ["* HBT and resistor characterisation", "vc c 0 1", "vbe be 0 0.8", "xq c be 0 0 npn13G2", "vr r 0 1",
+            f"xr r 0 0 rppd w={resistor['w']:g}u l={resistor['l']:g}u"]
+    control = [".control", "set wr_singlescale", "set appendwrite", "op", "print i(vr)"]
     for collector in VCE:
         control += [f"alter vc dc={collector:g}", f"dc vbe {VBE[0]:g} {VBE[-1]:g} 0.005", "wrdata hbt.txt i(vc) i(vbe)"]
-    control.append(".endc")
-    return "\n".join(body + control)
+    return "\n".join(body + control + [".endc"])
 
 
-def load(corner, shapes, resistor, cache=CACHE):
-    """Device tables for a corner, simulated once and then read from the cache."""
-    shapes = sorted(set(shapes), key=lambda shape: (shape.kind, shape.finger_w, shape.l))
-    key = json.dumps([corner.process, corner.temp, corner.res, corner.hbt, [vars(shape) for shape in shapes], resistor,
-                      VGS.tolist(), VDS.tolist(), VSB.tolist(), VBE.tolist(), VCE.tolist()], sort_keys=True)
-    folder = Path(cache) / hashlib.sha256(key.encode()).hexdigest()[:16]
+def _mos_only_deck(shape):
+    lines, control = _mos_deck([shape])
+    return "\n".join(["* MOS characterisation", *lines, ".control", "set wr_singlescale", "set appendwrite", *control, ".endc"])
+
+
+def _folder(kind, key, cache):
+    text = json.dumps([kind, key, VGS.tolist(), VDS.tolist(), VSB.tolist(), VBE.tolist(), VCE.tolist()], sort_keys=True)
+    return Path(cache) / f"{kind}_{hashlib.sha256(text.encode()).hexdigest()[:16]}", text
+
+
+def _cached(kind, key, deck, corner, cache):
+    """The folder of one characterisation run, simulated when it is not in the cache yet."""
+    folder, text = _folder(kind, key, cache)
     if not (folder / "done").is_file():
-        run = ngspice.Run("devices", _characterise(corner, shapes, resistor), corner, minutes=20)
-        outcome = ngspice.run_one(run, folder)
+        outcome = ngspice.run_one(ngspice.Run(kind, deck(), corner, minutes=20), folder)
         if not outcome.ok:
-            raise ngspice.SimulationError(f"device characterisation at {corner.label()} failed: {outcome.errors}; see {folder}")
-        (folder / "done").write_text(key)
-    return _read(folder, corner, shapes)
+            raise ngspice.SimulationError(f"{kind} characterisation at {corner.label()} failed: {outcome.errors}; see {folder}")
+        (folder / "done").write_text(text)
+    return folder
 
 
-def _read(folder, corner, shapes):
-    current = np.zeros((len(shapes), len(VSB), len(VGS), len(VDS)))
-    for step in range(len(VSB)):
-        data = np.loadtxt(folder / f"mos{step}.txt")
-        if data.shape != (len(VDS) * len(VGS), 1 + len(shapes)):
-            raise ngspice.SimulationError(f"device table {folder}/mos{step}.txt has shape {data.shape}")
-        values = np.abs(data[:, 1:]).reshape(len(VDS), len(VGS), len(shapes))
-        current[:, step] = values.transpose(2, 1, 0)
-    mos = {shape: MosTable(shape, corner.temp, current[index]) for index, shape in enumerate(shapes)}
-    hbt = np.loadtxt(folder / "hbt.txt")
+def _mos_folder(job):
+    corner, shape, cache = job
+    return _cached("mos", [corner.process, corner.temp, vars(shape)], lambda: _mos_only_deck(shape), corner, cache)
+
+
+def load(corner, shapes, resistor, cache=CACHE, workers=None):
+    """Device tables for a corner; each device shape is simulated once and then read from the cache."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    shapes = sorted(set(shapes), key=lambda shape: (shape.kind, shape.finger_w, shape.l))
+    jobs = [(corner, shape, cache) for shape in shapes]
+    missing = [job for job in jobs if not (_folder("mos", [corner.process, corner.temp, vars(job[1])], cache)[0] / "done").is_file()]
+    if len(missing) > 1 and workers != 1:
+        with ProcessPoolExecutor(workers) as pool:
+            folders = list(pool.map(_mos_folder, jobs))
+    else:
+        folders = [_mos_folder(job) for job in jobs]
+    passives = _cached("passives", [corner.res, corner.hbt, corner.temp, resistor], lambda: _passives_deck(resistor), corner, cache)
+    return _read(folders, passives, corner, shapes)
+
+
+def _read(folders, passives, corner, shapes):
+    mos = {}
+    for folder, shape in zip(folders, shapes):
+        current = np.zeros((len(VSB), len(VGS), len(VDS)))
+        for step in range(len(VSB)):
+            data = np.loadtxt(folder / f"mos{step}.txt")
+            if data.shape != (len(VDS) * len(VGS), 2):
+                raise ngspice.SimulationError(f"device table {folder}/mos{step}.txt has shape {data.shape}")
+            current[step] = np.abs(data[:, 1]).reshape(len(VDS), len(VGS)).T
+        mos[shape] = MosTable(shape, corner.temp, current)
+    hbt = np.loadtxt(passives / "hbt.txt")
     if hbt.shape != (len(VCE) * len(VBE), 3):
-        raise ngspice.SimulationError(f"device table {folder}/hbt.txt has shape {hbt.shape}")
+        raise ngspice.SimulationError(f"device table {passives}/hbt.txt has shape {hbt.shape}")
     collector = np.abs(hbt[:, 1]).reshape(len(VCE), len(VBE)).T
     base = np.abs(hbt[:, 2]).reshape(len(VCE), len(VBE)).T
-    log = (folder / "run.log").read_text()
+    log = (passives / "run.log").read_text()
     found = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith("i(vr)")]
     if not found:
-        raise ngspice.SimulationError(f"device characterisation in {folder} printed no resistor current")
+        raise ngspice.SimulationError(f"characterisation in {passives} printed no resistor current")
     return Tables(corner, mos, HbtTable(corner.temp, collector, base), 1.0 / abs(found[0]))

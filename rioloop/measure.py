@@ -63,6 +63,16 @@ def _crossing(first, second, what):
     return (second[1] - first[1]) / (first[0] - second[0])
 
 
+def ramps(sweep, programming):
+    """Fitted lines (slope, offset) of i1 and i2 between 10 and 90 percent of I_H."""
+    found = {}
+    for name in ("i1", "i2"):
+        current = sweep[name]
+        chosen = (current >= 0.1 * programming.ih) & (current <= 0.9 * programming.ih)
+        found[name] = _line(sweep["ix"][chosen], current[chosen], f"the ramp of {name}")
+    return found
+
+
 def figures(sweep, programming):
     """Every figure of the DC bench, from a sweep given as {column: array}."""
     p = programming
@@ -74,11 +84,8 @@ def figures(sweep, programming):
         raise MeasureError(f"the sweep reaches neither I_L - S/10 nor I_R + S/10 of {p.name}")
 
     # ramps between 10 and 90 percent of I_H
-    ramps = {}
-    for name, current, sense in (("i1", i1, -1), ("i2", i2, 1)):
-        chosen = (current >= 0.1 * p.ih) & (current <= 0.9 * p.ih)
-        ramps[name] = _line(ix[chosen], current[chosen], f"the ramp of {name}")
-    slope_error = max(abs(ramps["i1"][0] / (-p.slope) - 1), abs(ramps["i2"][0] / p.slope - 1)) * 100
+    fitted = ramps(sweep, p)
+    slope_error = max(abs(fitted["i1"][0] / (-p.slope) - 1), abs(fitted["i2"][0] / p.slope - 1)) * 100
 
     # breakpoints against the fitted plateau and off levels of the same output
     levels = {("i1", "left"): _line(ix[left], i1[left], "the plateau of i1"),
@@ -87,7 +94,7 @@ def figures(sweep, programming):
               ("i2", "right"): _line(ix[right], i2[right], "the plateau of i2")}
     shifts = {}
     for (name, side), level in levels.items():
-        point = _crossing(ramps[name], level, f"breakpoint {name} {side}")
+        point = _crossing(fitted[name], level, f"breakpoint {name} {side}")
         nominal = p.il if side == "left" else p.ir
         shifts[f"{name}_{side}_shift_pct"] = (point - nominal) / p.span * 100
 

@@ -116,7 +116,8 @@ def bisect(function, low, high, iterations=40):
     if shape == () or shape == (1,):
         below, above = float(np.ravel(first)[0]), float(np.ravel(function(high))[0])
         if below < 0 < above:
-            return np.full(shape, brentq(lambda x: float(np.ravel(function(np.full(shape, x)))[0]), float(low), float(high), xtol=1e-12))
+            edges = float(np.ravel(low)[0]), float(np.ravel(high)[0])
+            return np.full(shape, brentq(lambda x: float(np.ravel(function(np.full(shape, x)))[0]), *edges, xtol=1e-12))
     low, high = np.broadcast_to(low, shape).copy(), np.broadcast_to(high, shape).copy()
     for _ in range(iterations):
         middle = 0.5 * (low + high)
@@ -227,11 +228,20 @@ class CellModel:
         # input mirrors; the keeper sinks a little current from IX at every point
         keeper = lambda v: self.mos("ix_keeper", gate_h, vdd - v)
         gate_x = bisect(lambda v: self.mos("ix_diode", v, v) - ix - keeper(v), 0.0, vdd)
-        gate_r, _ = self.cascoded_diode("ir_diode", p.ir, vref)
-        gate_l, _ = self.cascoded_diode("il_diode", p.il, vref)
+        cascoded = self.design["cell"]["matching"] == "cascode"
+        if cascoded:
+            gate_r, _ = self.cascoded_diode("ir_diode", p.ir, vref)
+            gate_l, _ = self.cascoded_diode("il_diode", p.il, vref)
+        else:
+            gate_r, gate_l = self.diode_voltage("ir_diode", p.ir), self.diode_voltage("il_diode", p.il)
+
+        def breakpoint_copy(name, gate, top):
+            if cascoded:
+                return self.cascoded_copy(f"{name}_copy", f"{name}_copy_cascode", gate, vref, top)
+            return self.mos(f"{name}_copy", gate, top)
 
         # comparison node NA and rectifier A
-        na = bisect(lambda v: self.cascoded_copy("ir_copy", "ir_copy_cascode", gate_r, vref, v)
+        na = bisect(lambda v: breakpoint_copy("ir", gate_r, v)
                     - self.mos("ix_copy_a", gate_x, vdd - v) - self.mos("rect_a_diode", vdd - v, vdd - v), 0.0, vdd)
 
         # comparison node NB and rectifier B
@@ -244,7 +254,7 @@ class CellModel:
                            0.0, np.maximum(np.minimum(v, vref), 1e-3))
             return self.mos("rect_b_diode", v, inner)
 
-        nb = bisect(lambda v: self.cascoded_copy("il_copy", "il_copy_cascode", gate_l, vref, v) + rect_b_diode(v) - ix_into_nb(v), 0.0, vdd)
+        nb = bisect(lambda v: breakpoint_copy("il", gate_l, v) + rect_b_diode(v) - ix_into_nb(v), 0.0, vdd)
 
         # turn-around of rectifier B
         nt = np.full_like(ix, vdd - 0.8)
@@ -281,8 +291,9 @@ class CellModel:
 
             # output stack: bench load, cascode, collector
             pins = [vdd - bisect(lambda v: self.load.current(v, v, 0.0, LOAD_FINGERS) - current, 0.0, vdd) for current in (i1, i2)]
-            c1 = bisect(lambda v: current_gap(self, v, pins[0], i1, "out_cascode_1"), e12, pins[0])
-            c2 = bisect(lambda v: current_gap(self, v, pins[1], i2, "out_cascode_2"), e12, pins[1])
+            gate_c = vdd if self.design["cell"]["output_cascode_gate"] == "VDD" else vref
+            c1 = bisect(lambda v: current_gap(self, v, gate_c, pins[0], i1, "out_cascode_1"), e12, pins[0])
+            c2 = bisect(lambda v: current_gap(self, v, gate_c, pins[1], i2, "out_cascode_2"), e12, pins[1])
 
             # holder: follower bias, shunt gate and E34
             ic3, ib3 = hbt.currents(b1 - e34, b1 - e34, area["q3"])
@@ -296,11 +307,143 @@ class CellModel:
                 "v(xdut.b1)": b1, "v(xdut.b2)": b2, "v(xdut.e34)": e34, "i3": i3, "i4": i4, "na": na, "nb": nb}
 
 
-def current_gap(model, collector, pin, current, instance):
+def current_gap(model, collector, gate, pin, current, instance):
     """Current asked of an output cascode less what it passes, increasing in its source voltage."""
-    return current - model.mos("out_cascode", model.vdd - collector, pin - collector, collector, instance)
+    return current - model.mos("out_cascode", gate - collector, pin - collector, collector, instance)
 
 
 def kind_of(name):
     from . import design as design_file
     return design_file.kind(name)
+
+
+# Predictions of the bench figures
+
+def shapes_of(design):
+    from . import design as design_file, devices
+
+    found = {devices.Shape(design_file.kind(name), device["finger_w"], device["l"]) for name, device in design["device"].items()}
+    return sorted(found | {devices.Shape("pmos", 10.0, 1.0)}, key=lambda shape: (shape.kind, shape.finger_w, shape.l))
+
+
+_TABLES = {}
+
+
+def tables_for(design, corner, cache=None):
+    """Device tables of a design at a corner, kept in memory once read."""
+    from . import devices
+
+    resistor = design["resistor"]["holder_reference"]
+    key = (corner, tuple(shapes_of(design)), resistor["w"], resistor["l"], cache)
+    if key not in _TABLES:
+        _TABLES[key] = devices.load(corner, shapes_of(design), resistor, **({"cache": cache} if cache else {}))
+    return _TABLES[key]
+
+
+def predict(design, corner, programming, sample=None, cache=None):
+    """Figures of the DC bench at one corner, as rioloop.measure reads them from the predicted sweep."""
+    from . import measure
+
+    model = CellModel(design, tables_for(design, corner, cache), corner.vdd, sample)
+    return measure.figures(model.sweep(programming), programming)
+
+
+def _sample_figures(job):
+    design, corner, programming, seed, cache = job
+    sample = Sample.draw(design, np.random.default_rng(seed))
+    return predict(design, corner, programming, sample, cache)
+
+
+SHIFTS = ("i1_left_shift_pct", "i1_right_shift_pct", "i2_left_shift_pct", "i2_right_shift_pct")
+
+
+def predict_mismatch(design, corner, programming, samples=40, seed=1, workers=None, cache=None):
+    """Mean, sigma and mean plus and minus 3 sigma of each signed breakpoint shift over model samples."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    tables_for(design, corner, cache)
+    jobs = [(design, corner, programming, seed * 100_003 + index, cache) for index in range(samples)]
+    with ProcessPoolExecutor(workers) as pool:
+        found = list(pool.map(_sample_figures, jobs))
+    result = {}
+    for name in SHIFTS:
+        values = np.array([figures[name] for figures in found])
+        mean, sigma = float(values.mean()), float(values.std(ddof=1))
+        result[name] = {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+    return result
+
+
+# Area and bandwidth estimates
+
+EPSILON_OXIDE = 3.9 * 8.854e-12
+UNIT_UM = (6.7, 7.11)
+# Routed area over the sum of the PCell footprints, fitted to the first-cut layout (44,501 um2 at commit e3aa3b2)
+ROUTING_FACTOR = 1.83
+
+
+def oxide_thickness(kind, root=None):
+    """toxo of an sg13_hv device, read from the kit's PSP parameter file."""
+    import os
+    import re
+    from pathlib import Path
+
+    root = Path(root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    text = (root / "sg13g2_moshv_parm.lib").read_text()
+    found = re.findall(rf"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_{kind}_toxo'", text)
+    if not found:
+        raise ProgrammingError(f"no toxo of sg13_hv_{kind} in {root / 'sg13g2_moshv_parm.lib'}")
+    return float(found[0])
+
+
+def footprint(device):
+    """Rough outline of one MOS PCell in um2: fingers side by side, with contacts, gate ends and a tie margin."""
+    return (device["fingers"] * (device["l"] + 1.1) + 1.5) * (device["finger_w"] + 3.0)
+
+
+def estimate_area(design):
+    from . import design as design_file
+
+    devices = design["device"]
+    mos = sum(footprint(device) * (2 if name == "out_cascode" else 1) for name, device in devices.items())
+    units = design["cell"]["units"]
+    columns = 8
+    rows = -(-2 * units // columns)
+    arrays = 2 * (columns + 2) * (rows + 2) * UNIT_UM[0] * UNIT_UM[1]
+    capacitor = design["capacitor"]["holder_compensation"]
+    resistor = design["resistor"]["holder_reference"]
+    passives = (capacitor["w"] + 4) * (capacitor["l"] + 4) + (resistor["w"] + 4) * (resistor["l"] + 4)
+    del design_file
+    return ROUTING_FACTOR * (mos + arrays + passives)
+
+
+def estimate_bandwidth(design, tables, programming, vdd):
+    """-3 dB frequency of i2 over ix mid-ramp, from the time constants of the nodes on the path IX, NB, NT and B2."""
+    from . import design as design_file
+
+    model = CellModel(design, tables, vdd)
+    ix = np.array([(programming.il + programming.ir) / 2])
+    found = model.sweep(programming, ix)
+    devices = design["device"]
+    ratio = design["cell"]["ratio"]
+
+    def gate_capacitance(names):
+        return sum(2 / 3 * EPSILON_OXIDE / oxide_thickness(design_file.kind(name)) * design_file.width(devices[name]) * devices[name]["l"] * 1e-12
+                   for name in names)
+
+    def diode_gm(name, current):
+        vgs = bisect(lambda v: model.mos(name, v, v) - current, 0.0, vdd)
+        step = 1e-3
+        return float((model.mos(name, vgs + step, vgs + step) - model.mos(name, vgs - step, vgs - step)) / (2 * step))
+
+    i4 = float(found["i4"][0])
+    thermal = tables.hbt.vt
+    unit_capacitance = 2 * 8.418e-15 * 0.25 ** 0.975 + 8.0e-16 * 0.25 ** 0.975
+    nodes = {
+        "IX": (diode_gm("ix_diode", float(ix[0])), gate_capacitance(["ix_diode", "ix_copy_a", "ix_copy_b"])),
+        "NB": (diode_gm("rect_b_diode", i4), gate_capacitance(["rect_b_diode", "rect_b_copy"])),
+        "NT": (diode_gm("turn_diode", i4), gate_capacitance(["turn_diode", "turn_copy"])),
+        "B2": (i4 / thermal, 2 * design["cell"]["units"] * unit_capacitance),
+    }
+    del ratio
+    constants = {name: capacitance / gm for name, (gm, capacitance) in nodes.items()}
+    return 1 / (2 * np.pi * sum(constants.values())) / 1e6, constants

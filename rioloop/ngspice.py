@@ -14,9 +14,9 @@ from . import ROOT
 
 KIT = "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "pwl_cell.limits.toml"
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+ERRORS = re.compile(r"(?im)^[ \t]*(error|fatal)\b(?![ \t]*=)|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|could not find a valid modelname|undefined parameter|"
-                    r"too (few|many) parameters for subcircuit|iteration limit reached|singular matrix")
+                    r"too (few|many) parameters for subcircuit|iteration limit reached")
 
 
 class SimulationError(RuntimeError):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rioloop import ROOT, cases
-from rioloop.model import PROGRAMMINGS, Programming, ProgrammingError, ideal, rectified
+from rioloop.model import PROGRAMMINGS, Programming, ProgrammingError, ideal, rectified, translinear
 
 
 def test_paper_cases_by_hand():
@@ -55,3 +55,32 @@ def test_negative_input():
 
 def test_cases_document_is_current():
     assert (ROOT / "doc" / "paper_cases.md").read_text() == cases.table()
+
+
+def test_translinear_with_base_current_by_hand():
+    # equal betas of 500: base currents cancel in the ratio, so i1 / i2 = i3 / i4 = 3 and i1 + i2 = I_tail 500 / 501
+    i1, i2 = translinear(30e-6, 10e-6, 100e-6, beta=(500, 500, 500, 500))
+    print("equal betas", i1, i2)
+    assert i1 == pytest.approx(100e-6 * 500 / 501 * 0.75, rel=1e-9)
+    assert i2 == pytest.approx(100e-6 * 500 / 501 * 0.25, rel=1e-9)
+
+    # a loop ratio error of 10% with ideal devices: i1 / i2 = 3.3
+    i1, i2 = translinear(30e-6, 10e-6, 100e-6, k=1.1)
+    assert i1 / i2 == pytest.approx(3.3, rel=1e-9) and i1 + i2 == pytest.approx(100e-6)
+
+
+def test_translinear_with_unequal_betas_by_hand():
+    # beta1 = 400, beta2 = 600, diodes ideal: e alpha1 (i4 - i2/600) = (T - e) alpha2 (i3 - i1/400)
+    i1, i2 = translinear(30e-6, 10e-6, 100e-6, beta=(400, 600, np.inf, np.inf))
+    alpha1, alpha2 = 400 / 401, 600 / 601
+    emitter = i1 / alpha1
+    left = i1 * (10e-6 - i2 / 600)
+    right = i2 * (30e-6 - i1 / 400)
+    print("unequal betas", i1, i2, left / right)
+    assert left == pytest.approx(right, rel=1e-9)
+    assert i2 == pytest.approx(alpha2 * (100e-6 - emitter), rel=1e-12)
+
+
+def test_ideal_rejects_a_garbled_input():
+    with pytest.raises(ProgrammingError):
+        ideal([float("nan")], PROGRAMMINGS["150_250"])

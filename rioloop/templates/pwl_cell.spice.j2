@@ -14,17 +14,19 @@ x{{ instance or name }} {{ drain }} {{ gate }} {{ source }} {{ "VDD" if kind == 
 * IX keeper, a path for the IX node when ix is zero
 {{- mos("nmos", "ix_keeper", "IX", "IH", "VSS") }}
 
-* IR input
-{{- mos("nmos", "ir_diode_cascode", "IR", "VREF", "RD") }}
-{{- mos("nmos", "ir_diode", "RD", "IR", "VSS") }}
-{{- mos("nmos", "ir_copy_cascode", "NA", "VREF", "RC") }}
-{{- mos("nmos", "ir_copy", "RC", "IR", "VSS") }}
+{%- for name, pin, node in (("ir", "IR", "NA"), ("il", "IL", "NB")) %}
 
-* IL input
-{{- mos("nmos", "il_diode_cascode", "IL", "VREF", "LD") }}
-{{- mos("nmos", "il_diode", "LD", "IL", "VSS") }}
-{{- mos("nmos", "il_copy_cascode", "NB", "VREF", "LC") }}
-{{- mos("nmos", "il_copy", "LC", "IL", "VSS") }}
+* {{ pin }} input
+{%- if cell.matching == "cascode" %}
+{{- mos("nmos", name ~ "_diode_cascode", pin, "VREF", pin ~ "D") }}
+{{- mos("nmos", name ~ "_diode", pin ~ "D", pin, "VSS") }}
+{{- mos("nmos", name ~ "_copy_cascode", node, "VREF", pin ~ "C") }}
+{{- mos("nmos", name ~ "_copy", pin ~ "C", pin, "VSS") }}
+{%- else %}
+{{- mos("nmos", name ~ "_diode", pin, pin, "VSS") }}
+{{- mos("nmos", name ~ "_copy", node, pin, "VSS") }}
+{%- endif %}
+{%- endfor %}
 
 * IH input, tail and bias copies
 {{- mos("nmos", "ih_diode_cascode", "IH", "VREF", "HD") }}
@@ -54,8 +56,8 @@ xq4_{{ unit }} B2 B2 E34 VSS npn13G2
 {%- endfor %}
 
 * output cascodes
-{{- mos("nmos", "out_cascode", "I1", "VDD", "C1", "out_cascode_1") }}
-{{- mos("nmos", "out_cascode", "I2", "VDD", "C2", "out_cascode_2") }}
+{{- mos("nmos", "out_cascode", "I1", cell.output_cascode_gate, "C1", "out_cascode_1") }}
+{{- mos("nmos", "out_cascode", "I2", cell.output_cascode_gate, "C2", "out_cascode_2") }}
 
 * E34 holder
 {{- mos("pmos", "holder_bias_diode", "PB", "PB", "VDD") }}

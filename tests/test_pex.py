@@ -1,0 +1,59 @@
+"""Extracted against schematic slope"""
+
+import numpy as np
+import pytest
+
+from rioloop import pex
+from rioloop.model import PROGRAMMINGS
+
+from conftest import sweep_of
+
+
+def scaled(programming, factor1=1.0, factor2=1.0):
+    ix = programming.sweep()
+    i1 = np.clip(-factor1 * programming.slope * (ix - programming.ir), 0, programming.ih)
+    i2 = np.clip(factor2 * programming.slope * (ix - programming.il), 0, programming.ih)
+    return sweep_of(programming, i1=i1, i2=i2)
+
+
+def ideal_sweeps():
+    return {name: sweep_of(programming) for name, programming in PROGRAMMINGS.items()}
+
+
+def test_equal_netlists_read_zero():
+    assert pex.slope_delta(ideal_sweeps(), ideal_sweeps()) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first,second", [(1.02, 1.01), (1.01, 1.02)])
+def test_worst_of_both_outputs_in_both_orders(first, second):
+    extracted = ideal_sweeps() | {"50_350": scaled(PROGRAMMINGS["50_350"], first, second)}
+    delta = pex.slope_delta(extracted, ideal_sweeps())
+    print(first, second, delta)
+    assert delta == pytest.approx(2.0, abs=1e-6)
+
+
+def test_hand_calculation_against_a_bent_schematic():
+    # schematic slope 0.98 m, extracted 1.0 m: 1 / 0.98 - 1 = 2.0408%
+    schematic = ideal_sweeps() | {"150_250": scaled(PROGRAMMINGS["150_250"], 0.98, 0.98)}
+    delta = pex.slope_delta(ideal_sweeps(), schematic)
+    print("delta", delta)
+    assert delta == pytest.approx((1 / 0.98 - 1) * 100, abs=1e-6)
+
+
+def test_missing_programming_fails():
+    with pytest.raises(pex.PexError, match="50_350"):
+        pex.slope_delta({"150_250": ideal_sweeps()["150_250"]}, ideal_sweeps())
+
+
+def test_outside_signoff_fails(monkeypatch, capsys):
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(key, raising=False)
+    assert pex.main([]) == 2
+    print(capsys.readouterr().err)
+
+
+def test_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    with pytest.raises(pex.PexError, match="does not exist"):
+        pex.run(tmp_path, header, tmp_path / "absent.spice")

@@ -20,7 +20,7 @@ and this runs the tests:
 
     make test
 
-Both create the project's virtual environment (.venv) with Jinja2, NumPy, SciPy and pytest from PyPI. CI runs `.ci/run`, which installs what it needs, calls `make test`, then `make signoff`, and prints signoff/pending.
+Both create the project's virtual environment (.venv) with Jinja2, NumPy, SciPy, Optuna, the klayout module and pytest from PyPI. CI runs `.ci/run`, which installs what it needs, calls `make test`, then `make signoff`, and prints signoff/pending.
 
 ## Sign-off
 
