@@ -29,6 +29,7 @@ def main(argv=None):
     loop_hand.add_argument("--corner", default="ff")
     loop_hand.add_argument("--temp", type=float)
     loop_hand.add_argument("--vdd", type=float)
+    commands.add_parser("veriloga", help="fit, write and compile the Verilog-A model and compare it with the transistor level")
     worst = commands.add_parser("worst", help="print the worst value of each row at each corner of a signoff values.csv")
     worst.add_argument("values")
     args = parser.parse_args(argv)
@@ -70,6 +71,9 @@ def main(argv=None):
                 for ix in (programming.sweep()[0], programming.stop):
                     found = loop.hand_margin(design.load(), corner, programming, ix, decks.BUILD / "pex" / "pwl_cell.spice")
                     print(f"{name} ix={ix * 1e6:g}u at {corner.label()}: " + ", ".join(f"{key} {value:.4g}" for key, value in found.items()))
+        elif args.command == "veriloga":
+            from . import veriloga
+            sys.stdout.write(veriloga.report(design.load()))
         elif args.command == "worst":
             from . import report
             sys.stdout.write(report.table(args.values))

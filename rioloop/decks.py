@@ -22,6 +22,11 @@ def dc_bench(design, programming):
         **design, bench=f"dc_{p.name}", ih=p.ih, il=p.il, ir=p.ir, start=p.start, stop=p.stop, step=p.step)
 
 
+def ac_bench(design, programming):
+    p = programming
+    return TEMPLATES.get_template("ac.sp.j2").render(**design, ih=p.ih, il=p.il, ir=p.ir, ix=(p.il + p.ir) / 2)
+
+
 def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -36,7 +41,8 @@ def render_netlist(design=None, build=BUILD):
 
 def render_benches(design=None, build=BUILD):
     design = design or design_file.load()
-    return [write(Path(build) / "benches" / f"dc_{p.name}.sp", dc_bench(design, p)) for p in PROGRAMMINGS.values()]
+    written = [write(Path(build) / "benches" / f"dc_{p.name}.sp", dc_bench(design, p)) for p in PROGRAMMINGS.values()]
+    return written + [write(Path(build) / "benches" / "ac.sp", ac_bench(design, PROGRAMMINGS["150_250"]))]
 
 
 def dc_run(design, programming, corner, seed=None, netlist=None):

@@ -79,6 +79,7 @@ class Run:
     files: dict = field(default_factory=dict)
     seed: int = None
     minutes: float = 10.0
+    init: tuple = ()
 
 
 @dataclass
@@ -107,6 +108,9 @@ def run_one(run, folder, kit=KIT):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    if run.init:
+        with open(folder / ".spiceinit", "a") as stream:
+            stream.write("\n".join(run.init) + "\n")
     for name, text in run.files.items():
         (folder / name).write_text(text)
     body = run.body if "set num_threads=1" in run.body else run.body.replace(".control", ".control\nset num_threads=1", 1)

@@ -2,6 +2,7 @@
 
 import copy
 import math
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -33,7 +34,7 @@ class SizingError(ValueError):
 
 
 def say(text):
-    print(text, flush=True)
+    print(text, file=sys.stderr, flush=True)
 
 
 def rows(limits=LIMITS):
@@ -362,7 +363,9 @@ def benchmark(base, trials, seed=1, report=say):
              "Both searches use Optuna's TPE sampler with the same seed, the same choices and a cap of "
              f"{trials} trials. Each trial runs both DC benches at the 27 corner points on the schematic. "
              "The model-seeded search starts from the model's proposal, the blind one from the sampler's own first draws. "
-             "A search stops at the first trial whose worst margin over the DC rows is not negative.", "",
+             "A search stops at the first trial whose worst margin over the DC rows is not negative. "
+             "The proposal also reads device tables, one ngspice run of a single device for each device shape and corner "
+             "(at most 48 for the whole search space), which are kept in build/devices and are not counted here.", "",
              "| Search | Trials run | First trial that met every DC row | ngspice runs until then | Wall time (s) |", "|---|---|---|---|---|"]
     for label, (met, count, runs, seconds) in results.items():
         first = f"trial {met['trial']}, worst margin {met['worst']:+.3f}" if met else f"none in {count} trials"

@@ -1,0 +1,171 @@
+"""Verilog-A model of the cell"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import ROOT, decks, ngspice
+from .decks import TEMPLATES
+from .model import PROGRAMMINGS, CellModel, tables_for
+
+SOURCE = ROOT / "views" / "pwl_cell.va"
+COMPILED = ROOT / "build" / "views" / "pwl_cell.osdi"
+# Output pin voltage at which the fit takes the Early factor, the load's drop below 1.8 V at 100 uA
+PIN_V = 0.95
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def early_voltage(root=None):
+    """VEF of the kit's npn13G2."""
+    import os
+
+    path = Path(root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "sg13g2_hbt_mod.lib"
+    found = re.search(r"(?m)^\+\s*vef\s*=\s*([0-9.eE+-]+)", path.read_text(errors="replace"))
+    if not found:
+        raise ModelError(f"no vef in {path}")
+    return float(found.group(1))
+
+
+def softplus(x, width):
+    return np.where(x / width > 40, x, width * np.log1p(np.exp(np.minimum(x / width, 40))))
+
+
+def currents(ix, programming, parameters, ratio, temp=27.0):
+    """The Verilog-A model's i1 and i2, with its parameters as a dict."""
+    p = parameters
+    knee = p["knee"] * ((temp + 273.15) / 300.15) ** p["knee_power"]
+    i3 = p["gain_a"] * softplus(programming.ir * (1 + p["offset_r"]) - ix, knee) / ratio
+    i4 = p["gain_b"] * softplus(ix - programming.il * (1 + p["offset_l"]), knee) / ratio
+    share = i3 / (i3 + i4 + 1e-18)
+    factor = p["alpha"] * programming.ih * (1 + PIN_V / p["early"])
+    return factor * share, factor * (1 - share)
+
+
+NAMES = ("alpha", "gain_a", "gain_b", "offset_r", "offset_l", "knee", "knee_power")
+
+
+def fit(design, corners):
+    """Parameters that match the model's sweeps of both programmings at the given corners."""
+    sweeps = []
+    for corner in corners:
+        model = CellModel(design, tables_for(design, corner), corner.vdd)
+        sweeps += [(corner, programming, model.sweep(programming)) for programming in PROGRAMMINGS.values()]
+    early, ratio = early_voltage(), design["cell"]["ratio"]
+
+    def residual(values):
+        parameters = dict(zip(NAMES, values)) | {"early": early}
+        found = []
+        for corner, programming, sweep in sweeps:
+            i1, i2 = currents(sweep["ix"], programming, parameters, ratio, corner.temp)
+            found += [(i1 - sweep["i1"]) / programming.ih, (i2 - sweep["i2"]) / programming.ih]
+        return np.concatenate(found)
+
+    start = [0.99, 1.0, 1.0, 0.0, 0.0, 1e-6, 1.0]
+    result = least_squares(residual, start, bounds=([0.9, 0.8, 0.8, -0.1, -0.1, 1e-9, -5], [1.1, 1.2, 1.2, 0.1, 0.1, 2e-5, 10]))
+    if not result.success:
+        raise ModelError(f"the fit of the Verilog-A parameters did not converge: {result.message}")
+    return dict(zip(NAMES, result.x)) | {"early": early}, float(np.max(np.abs(result.fun)))
+
+
+def render(design, parameters, path=SOURCE):
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    text = TEMPLATES.get_template("pwl_cell.va.j2").render(revision=revision, ratio=design["cell"]["ratio"], **parameters)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+    return path
+
+
+def compile_model(source=SOURCE, output=COMPILED):
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    try:
+        done = subprocess.run(["openvaf", str(source), "-o", str(output)], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ModelError("openvaf is not installed") from None
+    if done.returncode or not Path(output).is_file():
+        raise ModelError(f"openvaf failed on {source}: {(done.stdout + done.stderr)[-500:]}")
+    return output
+
+
+WRAPPER = """.subckt pwl_cell VDD VSS IH IL IR IX I1 I2
+nmodel VDD VSS IH IL IR IX I1 I2 pwl_cell_model
+.ends pwl_cell
+.model pwl_cell_model pwl_cell_va
+"""
+
+
+def _outputs_only(body):
+    return re.sub(r"(?m)^wrdata dc\.txt .*$", "wrdata dc.txt i1 i2", body)
+
+
+def compare(design, folder=ROOT / "build" / "veriloga", compiled=COMPILED):
+    """Largest difference of i1 and i2 between the Verilog-A model and the transistor level, % of I_H, by corner."""
+    known = ngspice.corners()
+    runs, keys = [], []
+    for name in ("tt", "ss", "ff"):
+        for programming in PROGRAMMINGS.values():
+            transistor = decks.dc_run(design, programming, known[name])
+            transistor.body = _outputs_only(transistor.body)
+            behavioural = decks.dc_run(design, programming, known[name], netlist=WRAPPER)
+            behavioural.body = _outputs_only(behavioural.body)
+            behavioural.init = (f"osdi {Path(compiled).resolve()}",)
+            runs += [transistor, behavioural]
+            keys.append((name, programming))
+    outcomes = ngspice.run_batch(runs, folder)
+    found = []
+    for index, (name, programming) in enumerate(keys):
+        pair = outcomes[2 * index: 2 * index + 2]
+        for outcome in pair:
+            if not outcome.ok:
+                raise ModelError(f"{outcome.run.name} at {name} failed: {outcome.errors}; see {outcome.folder}")
+        transistor, behavioural = (np.loadtxt(outcome.folder / "dc.txt", skiprows=1) for outcome in pair)
+        if transistor.shape != behavioural.shape or transistor.shape[1] != 3:
+            raise ModelError(f"the sweeps of {programming.name} at {name} do not line up")
+        difference = np.abs(transistor[:, 1:] - behavioural[:, 1:]) / programming.ih * 100
+        worst = np.unravel_index(np.argmax(difference), difference.shape)
+        found.append({"corner": name, "programming": programming.name, "i1_pct": float(difference[:, 0].max()),
+                      "i2_pct": float(difference[:, 1].max()), "at_ua": float(transistor[worst[0], 0] * 1e6)})
+    return found
+
+
+def report(design):
+    """Fit, write and compile the model, compare it with the transistor level, and return the document."""
+    known = ngspice.corners()
+    parameters, residual = fit(design, [known["tt"], known["ff"]])
+    render(design, parameters)
+    print(f"veriloga: wrote {SOURCE.relative_to(ROOT)}", file=sys.stderr, flush=True)
+    compile_model()
+    print(f"veriloga: compiled {COMPILED.relative_to(ROOT)}", file=sys.stderr, flush=True)
+    found = compare(design)
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    lines = [f"<!-- Generated by `python -m rioloop veriloga` at commit {revision}; do not edit. -->",
+             "# Verilog-A model", "",
+             "views/pwl_cell.va is a behavioural model of the cell for system simulation. The IH, IL, IR and IX pins are "
+             "diode-like inputs whose branch currents are the programming currents. The rectified currents i3 and i4 of "
+             "equations (7) of the Iasi paper are rounded at their knees by a softplus whose width grows with temperature, "
+             "and the outputs share I_H in their ratio as in equations (11), scaled by the plateau factor and the Early slope "
+             "of the kit's npn13G2 (VEF read from the kit). Its parameters are fitted by least squares to the sweeps that "
+             "rioloop.model predicts for both programmings at tt, 27 C, 1.8 V and at ff, 125 C, 1.98 V.", "",
+             "| Parameter | Value |", "|---|---|"]
+    lines += [f"| {name} | {value:.5g} |" for name, value in parameters.items()]
+    lines += ["", f"The largest fit residual against the model is {residual * 100:.2f}% of I_H.", "",
+              "The model is compiled by OpenVAF, loaded by ngspice as an OSDI device and run in the DC benches beside the "
+              "transistor-level schematic. The table gives the largest difference over each sweep, in % of I_H, "
+              "against the limit of 1% of I_H.", "",
+              "| Corner | Programming | i1 | i2 | At ix (uA) | |", "|---|---|---|---|---|---|"]
+    misses = []
+    for entry in found:
+        miss = max(entry["i1_pct"], entry["i2_pct"]) > 1.0
+        if miss:
+            misses.append(f"{entry['programming']} at {entry['corner']}")
+        lines.append(f"| {entry['corner']} | {entry['programming']} | {entry['i1_pct']:.3f} | {entry['i2_pct']:.3f} | {entry['at_ua']:g} | {'miss' if miss else ''} |")
+    if misses:
+        lines += ["", "Misses: " + ", ".join(misses) + ". The model's rectifier gains and offsets do not follow temperature, "
+                  "so the steeper ramp of the hot, fast corner is not followed there."]
+    return "\n".join(lines) + "\n"

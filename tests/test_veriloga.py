@@ -1,0 +1,58 @@
+"""Verilog-A model"""
+
+import subprocess
+
+import numpy as np
+import pytest
+
+from rioloop import veriloga
+from rioloop.model import PROGRAMMINGS
+
+PARAMETERS = {"alpha": 0.99, "gain_a": 1.0, "gain_b": 1.0, "offset_r": 0.0, "offset_l": 0.0, "knee": 1e-7, "knee_power": 0.0, "early": 189.0}
+
+
+def test_twin_follows_equations_11_far_from_the_knees(programming):
+    ix = np.array([0.0, (programming.il + programming.ir) / 2, programming.stop])
+    i1, i2 = veriloga.currents(ix, programming, PARAMETERS, 2)
+    scale = 0.99 * programming.ih * (1 + veriloga.PIN_V / 189)
+    print(programming.name, i1 / scale, i2 / scale)
+    assert i1 / scale == pytest.approx([1, 0.5, 0], abs=1e-6) and i2 / scale == pytest.approx([0, 0.5, 1], abs=1e-6)
+
+
+def test_compiled_model_against_the_twin(tmp_path):
+    design = {"cell": {"ratio": 2}}
+    source = veriloga.render(design, PARAMETERS, tmp_path / "pwl_cell.va")
+    compiled = veriloga.compile_model(source, tmp_path / "pwl_cell.osdi")
+    programming = PROGRAMMINGS["150_250"]
+    deck = f"""va check
+vdd vdd 0 1.8
+iih vdd ih 100u
+iil vdd il 150u
+iir vdd ir 250u
+iix ix 0 180u
+v1 vdd i1 {1.8 - veriloga.PIN_V}
+v2 vdd i2 {1.8 - veriloga.PIN_V}
+nmodel vdd 0 ih il ir ix i1 i2 pwl_cell_model
+.model pwl_cell_model pwl_cell_va
+.control
+op
+print i(v1) i(v2)
+.endc
+.end
+"""
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(f"osdi {compiled}\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    values = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in done.stdout.splitlines() if line.strip().startswith("i(v")}
+    i1, i2 = veriloga.currents(np.array([180e-6]), programming, PARAMETERS, 2)
+    print("ngspice", values, "twin", i1, i2)
+    # the outputs also carry g_out V of 1 nS at the pin
+    assert values["i(v1)"] == pytest.approx(i1[0] + 1e-9 * veriloga.PIN_V, rel=1e-4)
+    assert values["i(v2)"] == pytest.approx(i2[0] + 1e-9 * veriloga.PIN_V, rel=1e-4)
+
+
+def test_broken_source_fails(tmp_path):
+    broken = tmp_path / "broken.va"
+    broken.write_text("module broken(a); inout a; electrical a; analog begin I(a) <+ ; end endmodule\n")
+    with pytest.raises(veriloga.ModelError, match="openvaf failed"):
+        veriloga.compile_model(broken, tmp_path / "broken.osdi")

@@ -1,0 +1,33 @@
+# E34 holder loop
+
+The E34 node is held by a flipped voltage follower. The follower (holder_follower) has its gate at VREF and its source on E34, and carries a bias copy of I_H/4 from holder_bias_copy. Its drain, the node SG, drives the gate of the wide shunt (holder_shunt), which sinks i3 + i4 from E34. VREF comes from a replica of the follower on the rppd reference, so E34 equals the resistor's drop. The loop has a pole at SG, set by the 70 x 70 um cmim (holder_compensation, about 7.4 pF), and one at E34.
+
+## Bench
+
+The e34_loop bench (`python -m rioloop.loop`, a command bench of signoff) breaks the loop at the shunt gate in the netlist that signoff simulates. It moves the gate of every sg13_hv_nmos with its gate on SG and a terminal on E34 to a new node, and runs two AC analyses: one with a 1 V source in series at the break and one with a 1 A source into the shunt-gate side. From the two runs it solves the driving side's gain and output impedance and the load's admittance, and gives the loop gain with the break closed. This is checked in tests/test_loop.py on a two-pole loop of known gain, where it matches the analytic loop gain to 0.1% and the hand formula of the phase margin to 0.5 degrees. The bench does this at the lowest and the highest ix of each programming, which are the two ends of the sink current, and prints the worst margin.
+
+The start-up half of the bench ramps the supply and all programming currents from zero in 10 ns, with ix at mid-ramp, and runs a 20 us transient from zero initial conditions with Gear integration. It prints the time after which i1 + i2 stays within 1% of its final value, the slower of the two programmings.
+
+## Results
+
+In the signoff run of commit 121baa6 on the extracted netlist, over the 27 corner points:
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| e34_phase_margin_deg, worst | at least 60 | 66.7 | 67.5 | 65.8 |
+| e34_start_us, slowest | at most 5 | 0.17 | 0.21 | 0.13 |
+
+The worst margin is at ff, -40 C, 1.98 V, for 50/350 at ix = 500 uA, where the loop crosses unity at 52.6 MHz. With the 45 x 45 um capacitor of the first cut, the sized design gave 51.0 to 55.7 degrees on the extracted netlist (a signoff run just before commit 121baa6), so the capacitor was enlarged. The schematic of the first cut had given 72 degrees at tt. An earlier start-up bench that used the trapezoidal rule showed a steady 3 uA point-to-point ringing of the ammeter currents that never settled; it was numerical and is gone with Gear integration.
+
+## Hand formula
+
+With g(E34) taken as the follower's gm, the two-pole loop is T = gm_s gm_f / ((gm_f + s C_E34) s C_SG). It crosses unity near gm_s / C_SG, and its margin is 90 degrees less atan((gm_s / C_SG) / (gm_f / C_E34)). B1 and B2 are fed by current sources and follow E34, so their wiring capacitance counts with that of E34. `python -m rioloop loop-hand --corner ff --temp -40 --vdd 1.98` evaluates it on the model's operating point and the extracted capacitances (commit 121baa6):
+
+| Case | gm_s (mS) | gm_f (mS) | C_SG (pF) | C_E34 (pF) | Unity (MHz), hand | Unity (MHz), bench | Margin (degrees), hand | Margin (degrees), bench |
+|---|---|---|---|---|---|---|---|---|
+| 150/250, ix = 0 | 2.54 | 0.32 | 7.42 | 0.77 | 54.4 | 42.9 | 50.5 | 68.0 |
+| 150/250, ix = 300 uA | 1.95 | 0.32 | 7.42 | 0.77 | 41.7 | 35.4 | 57.7 | 71.1 |
+| 50/350, ix = 2 uA | 3.11 | 0.32 | 7.42 | 0.77 | 66.7 | 48.3 | 44.7 | 66.3 |
+| 50/350, ix = 500 uA | 3.57 | 0.32 | 7.42 | 0.77 | 76.5 | 52.6 | 40.8 | 65.8 |
+
+The hand formula puts the unity crossing 1.2 to 1.45 times above the bench's and follows its order over the four cases, so it would catch a factor of 2 in either gm or C. Its margins are 13 to 25 degrees lower than the bench's. The formula leaves out the follower's body transconductance and the output conductances that load E34, which move the second pole up, so it is pessimistic, and the bench's figure is the one that signoff judges.
