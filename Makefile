@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv lock netlist benches layout layout-checks extract signoff test clean
+.PHONY: all venv lock netlist benches layout layout-checks extract views signoff test clean
 
 all: benches extract
 
@@ -48,7 +48,12 @@ layout-checks: layout
 extract: layout
 	$(PY) -m rioloop.extract $(GDS) --schematic $(NETLIST) --output $(EXTRACTED)
 
-signoff: benches layout-checks extract
+# LEF abstract of the built layout, and the xschem testbench netlisted with the kit's xschemrc
+views: layout
+	$(PY) -m rioloop.views lef $(GDS) --output build/views/$(CELL).lef
+	$(PY) -m rioloop.views xschem views/$(CELL)_tb.sch --output build/views/$(CELL)_tb.spice --subckt $(NETLIST)
+
+signoff: benches layout-checks extract views
 	signoff run signoff/$(CELL).toml
 
 test: venv

@@ -30,6 +30,8 @@ def main(argv=None):
     loop_hand.add_argument("--temp", type=float)
     loop_hand.add_argument("--vdd", type=float)
     commands.add_parser("veriloga", help="fit, write and compile the Verilog-A model and compare it with the transistor level")
+    sheet = commands.add_parser("datasheet", help="write doc/datasheet.md and its plots from the latest signoff run")
+    sheet.add_argument("--revision", required=True, help="the commit that the signoff run was made from")
     worst = commands.add_parser("worst", help="print the worst value of each row at each corner of a signoff values.csv")
     worst.add_argument("values")
     args = parser.parse_args(argv)
@@ -74,6 +76,9 @@ def main(argv=None):
         elif args.command == "veriloga":
             from . import veriloga
             sys.stdout.write(veriloga.report(design.load()))
+        elif args.command == "datasheet":
+            from . import datasheet
+            sys.stdout.write(datasheet.document(args.revision))
         elif args.command == "worst":
             from . import report
             sys.stdout.write(report.table(args.values))
