@@ -9,7 +9,7 @@ from rioloop import datasheet
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        datasheet.document("nokit", run=tmp_path)
+        datasheet.document("0000000", run=tmp_path)
 
 
 def test_report_without_verdict_fails(tmp_path):
