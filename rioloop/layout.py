@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from rioloop.layout_devices import (COLUMN_PITCH, CORE_RANK, ROW_RANK, TIE_RANK, Port, Role, Strap,  # noqa: E402
                                     capacitor_block, emitter_straps, hbt_array, mirror_groups, mos_block,
-                                    resistor_block, tie)
+                                    resistor_block, sense_of, tie)
 from rioloop.layout_draw import Box, Canvas, cut_grid, from_dbox, snap  # noqa: E402
 from rioloop.layout_netlist import read  # noqa: E402
 from rioloop.layout_route import Channel, Router  # noqa: E402
@@ -77,9 +77,11 @@ def build_core(layout, circuit, ground):
     cell = layout.create_cell("core")
     canvas = Canvas(layout, cell)
     ports, plates, arrays = [], [], []
+    pairs = roles_of(circuit, ground)
+    sensed = {role.collector for pair in pairs for role in pair if role.diode}
     x = 0.0
-    for pair in roles_of(circuit, ground):
-        array = hbt_array(layout, canvas, pair, (x, 0.0), ground)
+    for pair in pairs:
+        array = hbt_array(layout, canvas, pair, (x, 0.0), ground, sensed)
         ports += array.ports
         arrays.append(array)
         x = array.outline.x1 + CORE_GAP
@@ -260,6 +262,17 @@ def mos_ports(block, trans, channel, rank=None):
     return ports
 
 
+def channel_widths(kinds):
+    """{(net, channel): um of MOS channel width with its drain or source on the net}, the current a net carries
+    in each channel by proxy."""
+    widths = defaultdict(float)
+    for kind, channel in (("pmos", "U"), ("nmos", "L")):
+        for device in kinds[kind]:
+            for net in {device.nets[0], device.nets[2]}:
+                widths[net, channel] += device.um("w")
+    return widths
+
+
 def block_name(group):
     return "__".join(device.short for device in group)
 
@@ -298,6 +311,10 @@ def main():
     core_box = from_dbox(core.dbbox())
     log(f"drew {len(kinds['pmos'])} hv PMOS in {len(upper)} blocks, {len(kinds['nmos'])} hv NMOS in {len(lower)}, "
         + " and ".join(f"{a.roles[0].name}/{a.roles[1].name} in {a.rows} x {a.columns} units" for a in arrays))
+    for array in arrays:
+        for role in array.roles:
+            if role.diode:
+                log(f"{role.base} bases wired apart from the {role.name} collector current, joined at the {role.name} array")
 
     # Give every net its channels
     upper_nets = {supply} | {strap.net for block in upper for strap in block.straps}
@@ -305,7 +322,8 @@ def main():
     for port in core_ports:
         port.channel = "L" if port.net in lower_nets or port.net not in upper_nets else "U"
         (lower_nets if port.channel == "L" else upper_nets).add(port.net)
-    order = {net: index for index, net in enumerate(dict.fromkeys(net for device in circuit.devices for net in device.nets))}
+    nets = [net for device in circuit.devices for net in device.nets] + [port.net for port in core_ports]
+    order = {net: index for index, net in enumerate(dict.fromkeys(nets))}
     emitters = {array.roles[0].emitter for array in arrays}
     width = {net: EMITTER if net in emitters else WIDE if net in (supply, ground) else NARROW for net in order}
     from_core = {name: {port.net for port in core_ports if port.channel == name} for name in ("L", "U")}
@@ -383,13 +401,20 @@ def main():
             log(f"{emitter} straps at {corner} wire resistance: "
                 + ", ".join(f"{name} {total:.3f} ohm, {own:.3f} ohm of it its own" for name, (total, own) in straps.items()))
 
-    # Label the pins and the probed nets on their trunks
+    # Label the pins and the probed nets on their trunks, in the channel of the devices that carry their current,
+    # because a label in the other channel sends all of a pin's current through the riser. A net with base wiring
+    # of its own is labelled on that wiring: the extraction keeps the label's node, which parts the bases of the
+    # two arrays in the reduced network. Without it every base couples to every other and the DC sweeps take
+    # three times as long.
+    carried = channel_widths(kinds)
     for net in list(circuit.ports) + [net for net in PROBED if net in order]:
-        channel = next((channel for channel in channels.values() if channel.trunks.get(net, [None])[0] is not None), None)
-        if channel is None:
+        routed = sense_of(net) if sense_of(net) in order else net
+        wired = [channel for channel in channels.values() if channel.trunks.get(routed, [None])[0] is not None]
+        if not wired:
             log(f"warning: {net} has no wire to carry its label")
             continue
-        x0, x1, y0, y1 = channel.trunks[net]
+        channel = max(wired, key=lambda channel: carried[net, channel.name])
+        x0, x1, y0, y1 = channel.trunks[routed]
         x = snap((x0 + x1) / 2)
         pin = Box(max(x0, x - 0.5), y0, min(x1, x + 0.5), y1) if net in circuit.ports else None
         canvas.label("Metal4", net, x, (y0 + y1) / 2, pin)

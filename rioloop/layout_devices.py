@@ -230,6 +230,15 @@ class Role:
     emitter: str
     count: int
 
+    @property
+    def diode(self):
+        return self.collector == self.base
+
+
+def sense_of(net):
+    """The routing name of the base wiring of a net that a diode-connected role feeds with its collector current."""
+    return f"{net}:sense"
+
 
 def grid_shape(total):
     """Rows and columns of an array of total units, about twice as wide as tall."""
@@ -321,17 +330,22 @@ class Array:
         self.centres = {place: (x + dx, y + dy, role) for place, (x, y, role) in self.centres.items()}
 
 
-def hbt_array(layout, canvas, roles, origin, ground):
+def hbt_array(layout, canvas, roles, origin, ground, sensed=()):
     """Two roles of unit npn13G2 in a common-centroid array inside a ring of dummies and a ptap guard ring.
 
     origin is the lower left corner of the outline. The ports are the wires that the router carries into the
-    channels: the emitter spine, a vertical for each collector and base net, and the ring's ties."""
+    channels: the emitter spine, a vertical for each collector and base net, and the ring's ties.
+
+    The bases on a net of sensed take a wiring of their own, routed as sense_of(net). A diode-connected role
+    joins it to its collector vertical at one bridge, so that its collector current never runs through the
+    wire between its bases and the bases that copy them."""
     pitch_x, pitch_y = UNIT_PITCH
     rows, columns = grid_shape(sum(role.count for role in roles))
     places = common_centroid(rows, columns, [role.count for role in roles])
     pcell = unit_pcell(layout)
-    left_nets = list(dict.fromkeys([roles[0].collector, roles[0].base]))
-    right_nets = list(dict.fromkeys([roles[1].collector, roles[1].base]))
+    bases = [sense_of(role.base) if role.base in sensed else role.base for role in roles]
+    left_nets = list(dict.fromkeys([roles[0].collector, bases[0]]))
+    right_nets = list(dict.fromkeys([roles[1].collector, bases[1]]))
     side = max(len(left_nets), len(right_nets))
 
     # Place the unit grid with its dummy ring
@@ -368,7 +382,7 @@ def hbt_array(layout, canvas, roles, origin, ground):
             wanted[0], wanted[1] = roles[0].collector, roles[1].collector
         wanted[2] = ground
         if row + 1 <= rows:
-            wanted[3], wanted[4] = roles[0].base, roles[1].base
+            wanted[3], wanted[4] = bases
         for slot, net in wanted.items():
             low = snap(base_y + TRACKS[slot])
             if slot == 2:
@@ -410,11 +424,22 @@ def hbt_array(layout, canvas, roles, origin, ground):
     spine = Box(middle - SPINE_WIDTH / 2, first[1] - EMITTER_BAR, middle + SPINE_WIDTH / 2, last[1] + EMITTER_BAR)
     ports = [Port(emitter, [], spine, width=SPINE_WIDTH, fixed=True)]
 
+    # Bridge the sense vertical of a diode-connected role to its collector vertical beside the middle row
+    bridges = {}
+    for role, base, nets, boxes in ((roles[0], bases[0], left_nets, verticals_left),
+                                    (roles[1], bases[1], right_nets, verticals_right)):
+        if role.diode and base != role.collector:
+            force, sense = (boxes[nets.index(net)] for net in (role.collector, base))
+            track = track_nets[(rows + 1) // 2, roles.index(role)]
+            bridge = canvas.box("Metal3", Box(min(force.x0, sense.x0), track.y0, max(force.x1, sense.x1), track.y1))
+            bridges[role.collector] = bridges[base] = bridge
+
     # Hand the side verticals to the router at the tracks they join
     for nets, boxes in ((left_nets, verticals_left), (right_nets, verticals_right)):
         for net, box in zip(nets, boxes):
             tracks = per_net[net]
-            vertical = Box(box.x0, min(t.y0 for t in tracks), box.x1, max(t.y1 for t in tracks))
+            reach = tracks + [bridges[net]] if net in bridges else tracks
+            vertical = Box(box.x0, min(t.y0 for t in reach), box.x1, max(t.y1 for t in reach))
             for track in tracks:
                 canvas.cuts("Via2", Box(vertical.x0, track.y0, vertical.x1, track.y1))
             ports.append(Port(net, [], vertical, width=VERTICAL_WIDTH, fixed=True))

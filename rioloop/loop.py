@@ -107,8 +107,12 @@ def _bench(header, cell, programming, ix, vdd, analysis):
              "xload1 load1 load1 vdd vdd sg13_hv_pmos w=400u l=1u ng=40",
              "xload2 load2 load2 vdd vdd sg13_hv_pmos w=400u l=1u ng=40"]
     if analysis == "ac":
+        # A 1e12 ohm shunt on every node (1.8 pA at VDD) lets the operating point converge on the extracted
+        # netlist at ff, 27 C, 1.8 V for 150/250 at the highest sink current, where it fails without one
+        # (e34_loop at commit 4bd059f plus the base wiring of its own). Its pole at SG lies below 1 Hz.
         lines += ["xdut vdd 0 ih il ir ix i1 i2 sg sgb pwl_cell_loop",
                   "vtest sgb sg dc 0 ac 0", "itest 0 sgb dc 0 ac 0",
+                  ".options rshunt=1e12",
                   ".control", "set num_threads=1", "set wr_singlescale",
                   "alter vtest acmag=1", "ac dec 40 1k 10g", "wrdata voltage.txt v(sg) v(sgb) i(vtest)",
                   "alter vtest acmag=0", "alter itest acmag=1", "ac dec 40 1k 10g", "wrdata current.txt v(sg) v(sgb) i(vtest)",

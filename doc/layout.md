@@ -1,6 +1,8 @@
 # Layout of the cell
 
-The cell is drawn whole by `rioloop/layout.py` (`make layout`) from the rendered schematic, with the SG13_dev PCells of the kit. The HBT core sits in the middle: the Q1/Q2 array and the Q3/Q4 array, each of 4 x 8 unit npn13G2 devices (Nx = 1) in a checkerboard, point-symmetric about the array's centre, with a full ring of dummy units and a ptap guard ring. The rppd reference and the cmim of the E34 holder sit beside the arrays. The hv PMOS devices are placed in two rows above the core inside one n-well, and the hv NMOS devices in two rows below, each row with its own tie strip. Every mirror is interdigitated with its diode. Nets run on Metal2 straps, Metal3 verticals and Metal4 trunks in a channel above and a channel below the core. Every pin and every net that a testbench probes (E12, E34, B1, B2, C1, C2, NA and NB) is labelled on its Metal4 trunk in the top cell.
+The cell is drawn whole by `rioloop/layout.py` (`make layout`) from the rendered schematic, with the SG13_dev PCells of the kit. The HBT core sits in the middle: the Q1/Q2 array and the Q3/Q4 array, each of 4 x 12 unit npn13G2 devices (Nx = 1, 24 units a transistor) in a checkerboard, point-symmetric about the array's centre, with a full ring of dummy units and a ptap guard ring. The rppd reference and the cmim of the E34 holder sit beside the arrays. The hv PMOS devices are placed in two rows above the core inside one n-well, and the hv NMOS devices in two rows below, each row with its own tie strip. Every mirror is interdigitated with its diode. Nets run on Metal2 straps, Metal3 verticals and Metal4 trunks in a channel above and a channel below the core. Every pin and every net that a testbench probes (E12, E34, B1, B2, C1, C2, NA and NB) is labelled on its Metal4 trunk in the top cell.
+
+Q3 and Q4 are diode-connected: the collector current of Q3 (Q4) feeds the base net B1 (B2). The bases of each array are wired on tracks of their own, which join the collector vertical of the diode at one Metal3 bridge beside the middle row, and the label of B1 and B2 sits on that base wiring. The collector current of the diode then does not run through the wire between the bases of Q3 and the bases of Q1 that copy them, so the wire's drop does not enter the loop. With one shared vertical, the slope of the extracted netlist differed from the schematic's by 1.98% at ss (`signoff run` of the design of commit 121baa6, against a limit of 2%); with the base wiring of its own it differs by 0.017% at most (`signoff run --only spec` on the layout of commit 4bd059f with this change, 24 December).
 
 ## Size
 
