@@ -32,6 +32,12 @@ def main(argv=None):
     commands.add_parser("veriloga", help="fit, write and compile the Verilog-A model and compare it with the transistor level")
     sheet = commands.add_parser("datasheet", help="write doc/datasheet.md and its plots from the latest signoff run")
     sheet.add_argument("--revision", required=True, help="the commit that the signoff run was made from")
+    width = commands.add_parser("bandwidth", help="write the bandwidth report from a signoff run's values.csv")
+    width.add_argument("--revision", required=True, help="the commit that the signoff run was made from")
+    width.add_argument("--values", default="build/signoff/pwl_cell/spec/values.csv")
+    spread = commands.add_parser("mismatch", help="write the mismatch report from signoff Monte Carlo runs")
+    spread.add_argument("runs", nargs="+", metavar="LABEL=VALUES_CSV", help="a label and the values.csv of each run, the largest last")
+    spread.add_argument("--model-samples", type=int, default=200)
     worst = commands.add_parser("worst", help="print the worst value of each row at each corner of a signoff values.csv")
     worst.add_argument("values")
     args = parser.parse_args(argv)
@@ -78,7 +84,22 @@ def main(argv=None):
             sys.stdout.write(veriloga.report(design.load()))
         elif args.command == "datasheet":
             from . import datasheet
-            sys.stdout.write(datasheet.document(args.revision))
+            from . import compliance
+            limits = ngspice.corners()
+            outputs = compliance.measure([limits[name] for name in ("tt", "ss", "ff")])
+            sys.stdout.write(datasheet.document(args.revision, outputs=outputs))
+        elif args.command == "bandwidth":
+            from . import bandwidth
+            sys.stdout.write(bandwidth.document(args.values, args.revision))
+        elif args.command == "mismatch":
+            from . import mismatch
+            runs = []
+            for text in args.runs:
+                label, separator, path = text.rpartition("=")
+                if not separator or not label:
+                    raise ValueError(f"a run is given as LABEL=VALUES_CSV, not {text!r}")
+                runs.append((label, path))
+            sys.stdout.write(mismatch.document(runs, args.model_samples))
         elif args.command == "worst":
             from . import report
             sys.stdout.write(report.table(args.values))

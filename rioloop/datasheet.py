@@ -95,8 +95,28 @@ def plots(run=RUN, folder=PLOTS, revision=""):
     return written
 
 
-def document(revision, run=RUN):
-    """The datasheet text, with every row's worst value by corner from the run."""
+def _compliance_section(outputs, revision, run=RUN):
+    from . import compliance
+
+    (corner, output), lowest = compliance.worst({key: value[0] for key, value in outputs.items()})
+    sweep = _sweep("dc_150_250", POINTS["tt"], PROGRAMMINGS["150_250"], run)
+    e12 = {"i1": float(sweep["v(xdut.e12)"][0]), "i2": float(sweep["v(xdut.e12)"][-1])}
+    check = ", ".join(f"{name} {outputs['tt', name][0]:.3f} V against {e12[name]:.3f} V" for name in ("i1", "i2") if ("tt", name) in outputs)
+    return ["## Output compliance", "",
+            "Each output pin was held by a voltage source swept from VDD down to 0 V, with the output at its full current "
+            "I_H (i1 at ix = 0, i2 at ix = I_R + S/2, 150/250 programming), on the extracted netlist of commit "
+            f"{revision} at the three corner points. The lowest pin voltage is where the current has fallen by "
+            f"{compliance.TOLERANCE:.0%} of I_H from its value at the pin voltage of the 400/1 um diode load.", "",
+            compliance.table(outputs),
+            f"The output needing the most headroom is {output} at {corner}, down to {lowest:.3f} V. Below it the tail "
+            "that holds E12 and the output transistor run out of headroom together, so the lowest pin voltage lies "
+            "near the voltage that E12 has with the nominal load. At tt, against E12 in the DC bench of the same run "
+            f"at the output's full current: {check}.", ""]
+
+
+def document(revision, run=RUN, outputs=None):
+    """The datasheet text, with every row's worst value by corner from the run, and the output compliance of
+    rioloop.compliance when given."""
     values = Path(run) / "spec" / "values.csv"
     data = json.loads((Path(run) / "report.json").read_text())
     if data.get("verdict") is None:
@@ -131,11 +151,13 @@ def document(revision, run=RUN):
              "## Figures over corners", "",
              f"The worst value of every row of the specification at each corner, from `signoff run signoff/pwl_cell.toml` "
              f"at commit {revision} on the extracted netlist (verdict {data['verdict']}). Each DC row is taken over -40, 27 and "
-             "125 C and 1.62, 1.8 and 1.98 V at its corner; the mismatch rows give mean and 3 sigma of 40 samples at tt.", "",
+             "125 C and 1.62, 1.8 and 1.98 V at its corner; each mismatch row gives the end of mean -/+ 3 sigma of 40 samples at tt "
+             "that lies farther from zero, with its sign.", "",
              table,
              "| Figure | Value |", "|---|---|",
              f"| Area (bounding box) | {area:.0f} um2 |" if area else "| Area | not measured |",
              f"| -3 dB bandwidth from ix to i2, worst corner | {bandwidth:.3g} MHz |" if bandwidth else "| Bandwidth | not measured |", "",
+             *(_compliance_section(outputs, revision, run) if outputs else []),
              "## Transfer curves", "",
              "i1 and i2 against ix at tt (27 C, 1.8 V), ss (-40 C, 1.62 V) and ff (125 C, 1.98 V):", "",
              f"![transfer curves]({files[0].relative_to(ROOT / 'doc')})", "",

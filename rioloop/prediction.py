@@ -26,6 +26,20 @@ def layout_area(path=ROOT / "build" / "layout" / "pwl_cell.gds"):
     return layout.cell("pwl_cell").dbbox().area()
 
 
+def ac_bandwidth(design, corner, folder):
+    """ac.bandwidth_mhz of the ac bench on the schematic at a corner."""
+    import re
+
+    name = design["cell"]["name"]
+    body = ngspice.strip_title(decks.ac_bench(design, PROGRAMMINGS["150_250"])).replace(
+        f".include ../netlist/{name}.spice", f".include {name}.spice")
+    outcome = ngspice.run_one(ngspice.Run("ac", body, corner, {f"{name}.spice": decks.cell_netlist(design)}), folder)
+    found = re.search(r"(?m)^bandwidth_mhz\s*=\s*(\S+)", outcome.log)
+    if not outcome.ok or not found:
+        raise ngspice.SimulationError(f"the ac bench failed at {corner.label()}: {outcome.errors or 'no bandwidth_mhz'}; see {folder}")
+    return float(found.group(1))
+
+
 def table(design, samples=40, seed=1, folder=ROOT / "build" / "prediction"):
     """The prediction document: every figure by the model and by ngspice at tt, ss and ff, and the misses."""
     known = ngspice.corners()
@@ -96,8 +110,11 @@ def table(design, samples=40, seed=1, folder=ROOT / "build" / "prediction"):
     else:
         lines.append(f"| Area (um2) | {area:.0f} | no layout built | |")
     slowest = max(constants, key=constants.get)
-    lines.append(f"| -3 dB bandwidth of 150/250 at tt (MHz) | {bandwidth:.3g} | no ac bench yet | |")
+    simulated = ac_bandwidth(design, typical, Path(folder) / "ac")
+    lines.append(f"| -3 dB bandwidth of 150/250 at tt (MHz) | {bandwidth:.3g} | {simulated:.3g} (ac bench, schematic) | |")
     lines += ["", f"The bandwidth estimate adds the time constants of the nodes IX, NB, NT and B2 on the path from ix to i2 "
-              f"(C over gm of each node's diode); the slowest is {slowest} with {constants[slowest] * 1e9:.2g} ns."]
+              f"(C over gm of each node's diode), a lower bound of the -3 dB frequency; the slowest is {slowest} with "
+              f"{constants[slowest] * 1e9:.2g} ns, whose single pole lies at {1 / (2 * np.pi * constants[slowest]) / 1e6:.3g} MHz. "
+              "The bandwidth report compares that pole with the ac bench at every corner."]
     lines += ["", "## Misses", "", *(f"- {miss}" for miss in misses)] if misses else ["", "No figure misses its tolerance."]
     return "\n".join(lines) + "\n"

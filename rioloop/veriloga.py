@@ -166,6 +166,11 @@ def report(design):
             misses.append(f"{entry['programming']} at {entry['corner']}")
         lines.append(f"| {entry['corner']} | {entry['programming']} | {entry['i1_pct']:.3f} | {entry['i2_pct']:.3f} | {entry['at_ua']:g} | {'miss' if miss else ''} |")
     if misses:
-        lines += ["", "Misses: " + ", ".join(misses) + ". The model's rectifier gains and offsets do not follow temperature, "
-                  "so the steeper ramp of the hot, fast corner is not followed there."]
+        lines += ["", "Misses: " + ", ".join(misses) + ". The largest difference lies just past the left knee of the hot, "
+                  "fast corner, where the fit residual against rioloop.model is already 1.09% to 1.23% of I_H over the three forms: the softplus "
+                  "knee does not take the shape of the cell's knee at 125 C.", "",
+                  "Attempts, each fitted, compiled and compared in the same way: (1) this form, fitted at tt and ff: 1.24% of "
+                  "I_H at ff for 150/250; (2) gains of both rectifiers and the plateau factor each linear in temperature, "
+                  "fitted at tt, ss and ff: 1.28%; (3) as (2) with a left knee width of its own: 1.30%. The forms (2) and (3) "
+                  "were not kept, since they did no better (24 December, at commit ab72bb1)."]
     return "\n".join(lines) + "\n"

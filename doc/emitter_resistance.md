@@ -34,4 +34,6 @@ The layout script solves the same network node by node. Its figures at commit e3
 
 The spine, the drop and the landing are shared by the two transistors of a pair, so they only move the common emitter node. The part of each strap that the other transistor of its pair does not share is 0.127 ohm (typical) and 0.272 ohm (high), which at 100 uA is 13 to 27 uV, or 0.05% to 0.1% of a thermal voltage at 27 C.
 
-Signoff's Magic extraction gives no wire resistance to an npn13G2, so these straps are not in the netlist that signoff simulates. The project's own extractor, once written, is to carry them.
+The hand calculation above is of the first cut's drawing, with 16 units a transistor in arrays of 4 x 8. The sized cell has 24 units a transistor in arrays of 4 x 12; for it `make layout` at commit ab72bb1 prints 0.399 ohm for every loop transistor at typical wire resistance and 0.586 ohm at the high corner, 0.085 and 0.182 ohm of it its own. All stay under 1 ohm.
+
+Signoff's Magic extraction gives no wire resistance to an npn13G2, so the straps are not in Magic's netlist. The project's own extractor carries them, and the cell is signed off on its netlist (see the extraction note).
