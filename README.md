@@ -20,13 +20,13 @@ and this runs the tests:
 
     make test
 
-Both create the project's virtual environment (.venv) with Jinja2, NumPy, SciPy, Optuna, the klayout module and pytest from PyPI. CI runs `.ci/run`, which installs what it needs, calls `make test`, then `make signoff`, and prints signoff/pending.
+Both create the project's virtual environment (.venv) with Jinja2, NumPy, SciPy, Optuna, Matplotlib, the klayout module and pytest from PyPI. CI runs `.ci/run`, which installs what it needs, calls `make test`, then `make signoff`, and prints signoff/pending.
 
 ## Sign-off
 
 The project needs the command `signoff` (see `signoff help`), which runs the kit's DRC and LVS, extracts the layout and runs the benches at every corner against the locked specification in signoff/pwl_cell.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of what is not met yet, with a reason for each row.
 
-The tools ngspice 45, KLayout, Magic and Netgen are taken where they lie on the machine, with the IHP SG13G2 kit under $PDK_ROOT.
+The tools ngspice 45, KLayout, Magic, Netgen, xschem and OpenVAF are taken where they lie on the machine, with the IHP SG13G2 kit under $PDK_ROOT.
 
 ## Layout of the repository
 
@@ -38,5 +38,22 @@ The tools ngspice 45, KLayout, Magic and Netgen are taken where they lie on the 
 | tests/ | pytest tests, own inputs in tests/cases, outside files in tests/fixtures, planted bugs in tests/faults |
 | doc/ | datasheet, design review table and reports |
 | build/ | everything built, never committed |
+
+## Reports
+
+The reports in doc/ are made outside CI, from a built tree (`make signoff` first). Each generated one names its command and commit in its first line.
+
+| Report | Command |
+|---|---|
+| doc/datasheet.md and its plots | `python -m rioloop datasheet --revision COMMIT > doc/datasheet.md`, after a whole sign-off run |
+| doc/bandwidth.md | `python -m rioloop bandwidth --revision COMMIT > doc/bandwidth.md` |
+| doc/mismatch.md | `python -m rioloop mismatch LABEL=VALUES_CSV ... > doc/mismatch.md`, with the values.csv of each Monte Carlo run |
+| doc/prediction.md | `python -m rioloop predict > doc/prediction.md` |
+| doc/crossing_study.md | `python -m rioloop crossing > doc/crossing_study.md` |
+| doc/verilog_a.md and views/pwl_cell.va | `python -m rioloop veriloga > doc/verilog_a.md` |
+| doc/sizing_benchmark.md | `python -m rioloop benchmark > doc/sizing_benchmark.md` |
+| design/pwl_cell.toml | `python -m rioloop size`, the sizing search |
+
+Run them with the project's interpreter (.venv/bin/python).
 
 `make lock` copies the locked specification from the shared folder beside the repository, and is not part of CI.

@@ -8,18 +8,18 @@ Q3 and Q4 are diode-connected: the collector current of Q3 (Q4) feeds the base n
 
 | Figure | Value | Run |
 |---|---|---|
-| Width | 250.1 um | `make layout` at commit e3aa3b2 |
-| Height | 177.9 um | `make layout` at commit e3aa3b2 |
-| Area (pwl_cell.area_um2) | 44,501 um2 | `signoff run signoff/pwl_cell.toml` at commit e3aa3b2 |
+| Width | 308.1 um | `make layout` at commit ab72bb1 |
+| Height | 219.3 um | `make layout` at commit ab72bb1 |
+| Area (pwl_cell.area_um2) | 67,567 um2 | `signoff run signoff/pwl_cell.toml` at commit ab72bb1 |
 
-The area stretch row asks for at most 10,000 um2, so the first cut misses it by a factor of 4.5. Most of the area is taken by the wide mirror devices (200 um and 400 um of width at 2 um length) and by the two HBT arrays with their dummy rings.
+The area stretch row asks for at most 10,000 um2, which the sized cell misses by a factor of 6.8 (the first cut, with 16 units a loop transistor, took 44,501 um2 at commit e3aa3b2). Most of the area is taken by the wide mirror devices (200 to 600 um of width, up to 4 um long) and by the two HBT arrays with their dummy rings.
 
 ## Checks of the layout
 
 | Check | Result | Run |
 |---|---|---|
-| Kit DRC deck, full (signoff drc) | 0 errors | `signoff run` at commit e3aa3b2 |
-| LVS with sizes (signoff lvs) | match, 100 devices and 8 ports | `signoff run` at commit e3aa3b2 |
-| Common centroid and dummy rings (`rioloop.centroid`) | centroid error 0.000 um in both arrays, no empty dummy place | `make layout-checks` |
-| Net labels in the top cell (`rioloop.labels`) | all 8 pins and 8 probed nets on metal | `make layout-checks` |
-| LU.b and wide-metal spacing (`rioloop.rules`) | largest N+ distance to a tie 12.7 um (limit 20 um), smallest space beside a wide line 0.250 um on Metal1 (limit 0.22 um) | `make layout-checks` |
+| Kit DRC deck, full (signoff drc) | 0 errors | `signoff run` at commit ab72bb1 |
+| LVS with sizes (signoff lvs) | match, 133 devices and 8 ports | `signoff run` at commit ab72bb1 |
+| Common centroid and dummy rings (`rioloop.centroid`) | centroid error 0.000 um in both arrays, no empty dummy place | `make layout-checks` at commit ab72bb1 |
+| Net labels in the top cell (`rioloop.labels`) | all 8 pins and 8 probed nets on metal | `make layout-checks` at commit ab72bb1 |
+| LU.b and wide-metal spacing (`rioloop.rules`) | largest N+ distance to a tie 12.7 um (limit 20 um), smallest space beside a wide line 0.250 um on Metal1 (limit 0.22 um) | `make layout-checks` at commit ab72bb1 |
