@@ -52,7 +52,7 @@ def document(values_csv, revision, design=None):
              "estimate takes each node on the path from ix to i2 (IX, NB, NT and B2) as the inverse transconductance "
              "of its diode at the model's operating point against the gate or junction capacitance that it drives, "
              f"and puts a single pole at the slowest of them. The stated tolerance is {TOLERANCE:.0%} of the simulated "
-             "figure; the sum of the four time constants is a lower bound of the -3 dB frequency.", "",
+             "figure. The sum of the four time constants gives a lower bound of the -3 dB frequency.", "",
              "| Corner | Simulated (MHz) | Dominant node | Its time constant (ns) | Its pole (MHz) | Pole / simulated "
              "| Sum of time constants (MHz) | |",
              "|---|---|---|---|---|---|---|---|"]
