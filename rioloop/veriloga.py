@@ -44,11 +44,12 @@ def currents(ix, programming, parameters, ratio, temp=27.0):
     i3 = p["gain_a"] * softplus(programming.ir * (1 + p["offset_r"]) - ix, knee) / ratio
     i4 = p["gain_b"] * softplus(ix - programming.il * (1 + p["offset_l"]), knee) / ratio
     share = i3 / (i3 + i4 + 1e-18)
-    factor = p["alpha"] * programming.ih * (1 + PIN_V / p["early"])
+    loss = p["base"] * ((temp + 273.15) / 300.15) ** p["base_power"] / (i3 + i4 + 1e-12)
+    factor = p["alpha"] * (1 - loss) * programming.ih * (1 + PIN_V / p["early"])
     return factor * share, factor * (1 - share)
 
 
-NAMES = ("alpha", "gain_a", "gain_b", "offset_r", "offset_l", "knee", "knee_power")
+NAMES = ("alpha", "gain_a", "gain_b", "offset_r", "offset_l", "knee", "knee_power", "base", "base_power")
 
 
 def fit(design, corners):
@@ -67,8 +68,9 @@ def fit(design, corners):
             found += [(i1 - sweep["i1"]) / programming.ih, (i2 - sweep["i2"]) / programming.ih]
         return np.concatenate(found)
 
-    start = [0.99, 1.0, 1.0, 0.0, 0.0, 1e-6, 1.0]
-    result = least_squares(residual, start, bounds=([0.9, 0.8, 0.8, -0.1, -0.1, 1e-9, -5], [1.1, 1.2, 1.2, 0.1, 0.1, 2e-5, 10]))
+    start = [0.99, 1.0, 1.0, 0.0, 0.0, 1e-6, 1.0, 1e-7, 1.0]
+    result = least_squares(residual, start, bounds=([0.9, 0.8, 0.8, -0.1, -0.1, 1e-9, -5, 0.0, -5],
+                                                    [1.1, 1.2, 1.2, 0.1, 0.1, 2e-5, 10, 1e-5, 10]))
     if not result.success:
         raise ModelError(f"the fit of the Verilog-A parameters did not converge: {result.message}")
     return dict(zip(NAMES, result.x)) | {"early": early}, float(np.max(np.abs(result.fun)))
@@ -149,8 +151,9 @@ def report(design):
              "views/pwl_cell.va is a behavioural model of the cell for system simulation. The IH, IL, IR and IX pins are "
              "diode-like inputs whose branch currents are the programming currents. The rectified currents i3 and i4 of "
              "equations (7) of the Iasi paper are rounded at their knees by a softplus whose width grows with temperature, "
-             "and the outputs share I_H in their ratio as in equations (11), scaled by the plateau factor and the Early slope "
-             "of the kit's npn13G2 (VEF read from the kit). Its parameters are fitted by least squares to the sweeps that "
+             "and the outputs share I_H in their ratio as in equations (11). Their sum is scaled by the plateau factor, "
+             "less the base current that the loop draws from the diode currents (a loss of base / (i3 + i4), which grows "
+             "with temperature), and by the Early slope of the kit's npn13G2 (VEF read from the kit). Its parameters are fitted by least squares to the sweeps that "
              "rioloop.model predicts for both programmings at tt, 27 C, 1.8 V and at ff, 125 C, 1.98 V.", "",
              "| Parameter | Value |", "|---|---|"]
     lines += [f"| {name} | {value:.5g} |" for name, value in parameters.items()]
@@ -165,12 +168,10 @@ def report(design):
         if miss:
             misses.append(f"{entry['programming']} at {entry['corner']}")
         lines.append(f"| {entry['corner']} | {entry['programming']} | {entry['i1_pct']:.3f} | {entry['i2_pct']:.3f} | {entry['at_ua']:g} | {'miss' if miss else ''} |")
-    if misses:
-        lines += ["", "Misses: " + ", ".join(misses) + ". The largest difference lies just past the left knee of the hot, "
-                  "fast corner, where the fit residual against rioloop.model is already 1.09% to 1.23% of I_H over the three forms: the softplus "
-                  "knee does not take the shape of the cell's knee at 125 C.", "",
-                  "Attempts, each fitted, compiled and compared in the same way: (1) this form, fitted at tt and ff: 1.24% of "
-                  "I_H at ff for 150/250; (2) gains of both rectifiers and the plateau factor each linear in temperature, "
-                  "fitted at tt, ss and ff: 1.28%; (3) as (2) with a left knee width of its own: 1.30%. The forms (2) and (3) "
-                  "were not kept, since they did no better (24 December, at commit ab72bb1)."]
+    lines += ["", "Misses: " + (", ".join(misses) if misses else "none") + ".", "",
+              "A form without the base-current loss reached 1.24% of I_H at ff for 150/250, just past the left knee, because "
+              "its plateau could not fall as ix rises toward I_L. Three further forms without it reached 1.28% (rectifier "
+              "gains and plateau factor linear in temperature), 1.30% (the same with a left knee width of its own) and "
+              "1.11% (plateau factors of i1 and i2 of their own, each linear in temperature), all on 24 December at "
+              "commit ab72bb1."]
     return "\n".join(lines) + "\n"

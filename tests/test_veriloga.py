@@ -8,7 +8,10 @@ import pytest
 from rioloop import veriloga
 from rioloop.model import PROGRAMMINGS
 
-PARAMETERS = {"alpha": 0.99, "gain_a": 1.0, "gain_b": 1.0, "offset_r": 0.0, "offset_l": 0.0, "knee": 1e-7, "knee_power": 0.0, "early": 189.0}
+PARAMETERS = {"alpha": 0.99, "gain_a": 1.0, "gain_b": 1.0, "offset_r": 0.0, "offset_l": 0.0, "knee": 1e-7, "knee_power": 0.0, "early": 189.0,
+              "base": 0.0, "base_power": 0.0}
+# a base-current loss that grows with temperature, which the compiled model must apply as the twin does
+LOSSY = PARAMETERS | {"knee": 4e-7, "knee_power": 6.0, "base": 1e-6, "base_power": 1.5}
 
 
 def test_twin_follows_equations_11_far_from_the_knees(programming):
@@ -19,9 +22,19 @@ def test_twin_follows_equations_11_far_from_the_knees(programming):
     assert i1 / scale == pytest.approx([1, 0.5, 0], abs=1e-6) and i2 / scale == pytest.approx([0, 0.5, 1], abs=1e-6)
 
 
-def test_compiled_model_against_the_twin(tmp_path):
+def test_base_loss_against_a_hand_calculation():
+    # below I_L of 150/250 only i3 = (250 - 100) / 2 uA = 75 uA flows, so the loss is 1 uA / 75 uA at 27 C
+    programming = PROGRAMMINGS["150_250"]
+    i1, i2 = veriloga.currents(np.array([100e-6]), programming, LOSSY, 2)
+    expected = 0.99 * programming.ih * (1 - 1 / 75) * (1 + veriloga.PIN_V / 189)
+    print(i1[0], expected)
+    assert i1[0] == pytest.approx(expected, rel=1e-6) and abs(i2[0]) < 1e-12
+
+
+@pytest.mark.parametrize("parameters, temp", [(PARAMETERS, 27.0), (LOSSY, 125.0), (LOSSY, -40.0)])
+def test_compiled_model_against_the_twin(tmp_path, parameters, temp):
     design = {"cell": {"ratio": 2}}
-    source = veriloga.render(design, PARAMETERS, tmp_path / "pwl_cell.va")
+    source = veriloga.render(design, parameters, tmp_path / "pwl_cell.va")
     compiled = veriloga.compile_model(source, tmp_path / "pwl_cell.osdi")
     programming = PROGRAMMINGS["150_250"]
     deck = f"""va check
@@ -34,6 +47,7 @@ v1 vdd i1 {1.8 - veriloga.PIN_V}
 v2 vdd i2 {1.8 - veriloga.PIN_V}
 nmodel vdd 0 ih il ir ix i1 i2 pwl_cell_model
 .model pwl_cell_model pwl_cell_va
+.temp {temp:g}
 .control
 op
 print i(v1) i(v2)
@@ -44,7 +58,7 @@ print i(v1) i(v2)
     (tmp_path / ".spiceinit").write_text(f"osdi {compiled}\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     values = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in done.stdout.splitlines() if line.strip().startswith("i(v")}
-    i1, i2 = veriloga.currents(np.array([180e-6]), programming, PARAMETERS, 2)
+    i1, i2 = veriloga.currents(np.array([180e-6]), programming, parameters, 2, temp)
     print("ngspice", values, "twin", i1, i2)
     # the outputs also carry g_out V of 1 nS at the pin
     assert values["i(v1)"] == pytest.approx(i1[0] + 1e-9 * veriloga.PIN_V, rel=1e-4)
