@@ -1,4 +1,4 @@
-"""Common-centroid check of the loop arrays"""
+"""Common-centroid, dummy-ring and guard-ring check of the loop arrays"""
 
 import argparse
 import sys
@@ -9,6 +9,7 @@ import numpy as np
 
 ARRAYS = {"Q1/Q2": ("q1_unit", "q2_unit"), "Q3/Q4": ("q3_unit", "q4_unit")}
 DUMMY = "dummy_unit"
+ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 
 # Centroids must agree to the kit's manufacturing grid.
 GRID_UM = 0.005
@@ -25,10 +26,11 @@ class ArrayResult:
     units: dict
     missing_dummies: list = field(default_factory=list)
     holes: list = field(default_factory=list)
+    guard_ring: bool = True
 
     @property
     def passed(self):
-        return self.centroid_error_um <= GRID_UM and not self.missing_dummies and not self.holes
+        return self.centroid_error_um <= GRID_UM and not self.missing_dummies and not self.holes and self.guard_ring
 
     def __str__(self):
         counts = ", ".join(f"{name} {count}" for name, count in self.units.items())
@@ -37,11 +39,11 @@ class ArrayResult:
             text += f", {len(self.missing_dummies)} dummy places empty, first at {self.missing_dummies[0]}"
         if self.holes:
             text += f", {len(self.holes)} places inside the array empty, first at {self.holes[0]}"
+        text += ", closed ptap guard ring" if self.guard_ring else ", no closed ptap guard ring around the array"
         return text
 
 
-def unit_centres(path, top="pwl_cell"):
-    """{wrapper cell name: array of (x, y) centres in um} of every unit, flattened from the top cell."""
+def read(path, top="pwl_cell"):
     import klayout.db as db
 
     path = Path(path)
@@ -55,6 +57,11 @@ def unit_centres(path, top="pwl_cell"):
     cell = layout.cell(top)
     if cell is None:
         raise LayoutError(f"layout {path} has no top cell {top}")
+    return layout, cell
+
+
+def unit_centres(layout, cell):
+    """{wrapper cell name: array of (x, y) centres in um} of every unit, flattened from the top cell."""
     wanted = {name for pair in ARRAYS.values() for name in pair} | {DUMMY}
     found = {name: [] for name in wanted}
     iterator = cell.begin_instances_rec()
@@ -67,13 +74,36 @@ def unit_centres(path, top="pwl_cell"):
     return {name: np.array(points).reshape(-1, 2) for name, points in found.items()}
 
 
+def ring_holes(layout, cell):
+    """The holes of the merged p+ substrate diffusion (Activ and pSD outside NWell), as polygons in um."""
+    import klayout.db as db
+
+    def layer(spec):
+        index = layout.find_layer(*spec)
+        return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+    ptap = (layer(ACTIV) & layer(PSD)) - layer(NWELL)
+    holes = []
+    for polygon in ptap.merged().each():
+        for hole in range(polygon.holes()):
+            holes.append(db.Polygon(list(polygon.each_point_hole(hole))).to_dtype(layout.dbu))
+    return holes
+
+
+def enclosed(points, holes):
+    """Whether one hole of a ring holds every point."""
+    import klayout.db as db
+
+    return any(all(hole.inside(db.DPoint(float(x), float(y))) for x, y in points) for hole in holes)
+
+
 def _pitch(values):
     steps = np.diff(np.unique(np.round(values, 3)))
     steps = steps[steps > GRID_UM]
     return float(np.min(steps)) if len(steps) else None
 
 
-def check_array(name, pair, centres):
+def check_array(name, pair, centres, holes=None):
     first, second = (centres[unit] for unit in pair)
     if not len(first) or not len(second):
         raise LayoutError(f"array {name} has no {pair[0] if not len(first) else pair[1]} in the layout")
@@ -103,9 +133,11 @@ def check_array(name, pair, centres):
     def where(place):
         return f"({origin[0] + place[0] * pitch_x:.3f}, {origin[1] + place[1] * pitch_y:.3f}) um"
 
+    # the guard ring must enclose the units and the dummy ring
+    closed = holes is None or enclosed(np.vstack([active, dummies[near]]), holes)
     return ArrayResult(name, error, {unit: len(centres[unit]) for unit in pair},
                        [where(place) for place in ring if place not in taken],
-                       [where(place) for place in inside if place not in taken])
+                       [where(place) for place in inside if place not in taken], closed)
 
 
 def worst(results):
@@ -116,8 +148,9 @@ def worst(results):
 
 
 def check(path, top="pwl_cell"):
-    centres = unit_centres(path, top)
-    return [check_array(name, pair, centres) for name, pair in ARRAYS.items()]
+    layout, cell = read(path, top)
+    centres, holes = unit_centres(layout, cell), ring_holes(layout, cell)
+    return [check_array(name, pair, centres, holes) for name, pair in ARRAYS.items()]
 
 
 def main(argv=None):

@@ -1,5 +1,7 @@
 """Common-centroid check"""
 
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -9,8 +11,20 @@ from rioloop.centroid import ArrayResult, LayoutError, check, worst
 PITCH = 8.0
 
 
-def array_layout(path, move=None, drop_dummy=None, swap=None):
-    """Two 4 x 4 arrays in checkerboard order with full dummy rings; optionally damaged."""
+def guard_ring(top, layout, x0, y0, x1, y1, width=1.0, gap=None):
+    """A ptap ring of Activ and pSD bars around a box; gap leaves out a 2 um piece of the left bar."""
+    bars = [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
+            (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)]
+    if gap:
+        left = bars.pop(2)
+        bars += [(left[0], left[1], left[2], gap), (left[0], gap + 2.0, left[2], left[3])]
+    for box in bars:
+        for spec in ((1, 0), (14, 0)):
+            top.shapes(layout.layer(*spec)).insert(db.DBox(*box))
+
+
+def array_layout(path, move=None, drop_dummy=None, swap=None, ring_gap=None, well_over_ring=False):
+    """Two 4 x 4 arrays in checkerboard order with full dummy rings and ptap guard rings; optionally damaged."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("pwl_cell")
@@ -37,6 +51,13 @@ def array_layout(path, move=None, drop_dummy=None, swap=None):
         units[0][1] += move
     for name, x, y in placed:
         top.insert(db.DCellInstArray(cells[name].cell_index(), db.DTrans(x, y)))
+
+    # guard rings 1 um outside the dummy rings, the first one optionally broken or under an n-well
+    for index, offset in enumerate((0.0, 60.0)):
+        box = (offset - PITCH - 1.0, -PITCH - 1.0, offset + 4 * PITCH + 7.7, 4 * PITCH + 8.11)
+        guard_ring(top, layout, *box, gap=ring_gap if index == 0 else None)
+        if well_over_ring and index == 0:
+            top.shapes(layout.layer(31, 0)).insert(db.DBox(box[0] - 2, box[1] + 10, box[0] + 2, box[1] + 12))
     layout.write(str(path))
     return path
 
@@ -71,6 +92,22 @@ def test_dummy_removed_fails(tmp_path):
     assert centroid.main([str(tmp_path / "dummy.gds")]) == 1
 
 
+def test_broken_guard_ring_fails(tmp_path):
+    results = check(array_layout(tmp_path / "ring.gds", ring_gap=10.0))
+    for result in results:
+        print(result)
+    assert not results[0].guard_ring and not results[0].passed
+    assert results[1].guard_ring and results[1].passed
+    assert centroid.main([str(tmp_path / "ring.gds")]) == 1
+
+
+def test_guard_ring_cut_by_a_well_fails(tmp_path):
+    # an n-well across the bar turns its p+ diffusion there into no substrate tie
+    results = check(array_layout(tmp_path / "well.gds", well_over_ring=True))
+    print(results[0])
+    assert not results[0].guard_ring
+
+
 def test_worst_in_both_orders():
     small = ArrayResult("Q1/Q2", 0.01, {})
     large = ArrayResult("Q3/Q4", 0.03, {})
@@ -78,6 +115,11 @@ def test_worst_in_both_orders():
     print(worst([small, large]).name, worst([large, small]).name)
     assert worst([small, large]) is large and worst([large, small]) is large
     assert worst([clean, small]) is small and worst([small, clean]) is small
+    # a passing array with some centroid error against a failing one without it
+    open_ring = ArrayResult("Q1/Q2", 0.0, {}, guard_ring=False)
+    near = ArrayResult("Q3/Q4", 0.003, {})
+    print(worst([open_ring, near]).name, worst([near, open_ring]).name)
+    assert worst([open_ring, near]) is open_ring and worst([near, open_ring]) is open_ring
 
 
 def test_missing_and_garbled_layout(tmp_path, capsys):
@@ -97,3 +139,30 @@ def test_layout_without_units(tmp_path):
     layout.write(str(tmp_path / "empty.gds"))
     with pytest.raises(LayoutError, match="no q1_unit"):
         check(tmp_path / "empty.gds")
+
+
+def test_layout_built_without_a_guard_ring_bar_fails(tmp_path):
+    # build the cell from a copy of the package with the planted bug, and check the copy's layout
+    import os
+    import shutil
+    import subprocess
+
+    from rioloop import ROOT, decks
+
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "rioloop", tree / "rioloop", ignore=shutil.ignore_patterns("__pycache__"))
+    patched = subprocess.run(["patch", "-p1", "-d", str(tree), "-i", str(ROOT / "tests" / "faults" / "no_guard_ring_bar.patch")],
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    netlist = decks.render_netlist(build=tmp_path / "build")
+    gds = tmp_path / "pwl_cell.gds"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    built = subprocess.run(["klayout", "-zz", "-r", str(tree / "rioloop" / "layout.py"), "-rd", f"netlist={netlist}",
+                            "-rd", f"design={ROOT / 'design' / 'pwl_cell.toml'}", "-rd", f"output={gds}"],
+                           capture_output=True, text=True, env=os.environ | {"KLAYOUT_PATH": str(kit)})
+    assert built.returncode == 0 and gds.is_file(), built.stdout + built.stderr
+    results = check(gds)
+    for result in results:
+        print(result)
+    assert not any(result.guard_ring for result in results)
+    assert all(result.centroid_error_um <= centroid.GRID_UM and not result.missing_dummies for result in results)

@@ -20,6 +20,8 @@ The area stretch row asks for at most 10,000 um2, which the sized cell misses by
 |---|---|---|
 | Kit DRC deck, full (signoff drc) | 0 errors | `signoff run` at commit ab72bb1 |
 | LVS with sizes (signoff lvs) | match, 133 devices and 8 ports | `signoff run` at commit ab72bb1 |
-| Common centroid and dummy rings (`rioloop.centroid`) | centroid error 0.000 um in both arrays, no empty dummy place | `make layout-checks` at commit ab72bb1 |
+| Common centroid, dummy rings and guard rings (`rioloop.centroid`) | centroid error 0.000 um in both arrays, no empty dummy place, a closed ptap ring (Activ and pSD outside NWell) around each array | `make layout-checks` at commit ab72bb1 |
 | Net labels in the top cell (`rioloop.labels`) | all 8 pins and 8 probed nets on metal | `make layout-checks` at commit ab72bb1 |
 | LU.b and wide-metal spacing (`rioloop.rules`) | largest N+ distance to a tie 12.7 um (limit 20 um), smallest space beside a wide line 0.250 um on Metal1 (limit 0.22 um) | `make layout-checks` at commit ab72bb1 |
+
+A guard ring with a bar left out is caught by `rioloop.centroid`: tests/test_centroid.py builds the cell from a copy of the package with the planted bug tests/faults/no_guard_ring_bar.patch and expects both arrays to fail, and planted layouts with a broken ring or an n-well across a bar fail as well.
