@@ -3,9 +3,11 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
+
+from . import gds
+from .gds import LayoutError
 
 ARRAYS = {"Q1/Q2": ("q1_unit", "q2_unit"), "Q3/Q4": ("q3_unit", "q4_unit")}
 DUMMY = "dummy_unit"
@@ -13,10 +15,6 @@ ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 
 # Centroids must agree to the kit's manufacturing grid.
 GRID_UM = 0.005
-
-
-class LayoutError(ValueError):
-    pass
 
 
 @dataclass
@@ -44,20 +42,7 @@ class ArrayResult:
 
 
 def read(path, top="pwl_cell"):
-    import klayout.db as db
-
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"layout {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"layout {path} can't be read: {str(error).splitlines()[0]}") from None
-    cell = layout.cell(top)
-    if cell is None:
-        raise LayoutError(f"layout {path} has no top cell {top}")
-    return layout, cell
+    return gds.read(path, top)
 
 
 def unit_centres(layout, cell):

@@ -2,7 +2,9 @@
 
 from collections import defaultdict
 from dataclasses import dataclass, field
-from pathlib import Path
+
+from . import gds
+from .gds import LayoutError
 
 DRAWN = ("Activ.drawing", "Activ.mask", "GatPoly.drawing", "Cont.drawing", "nSD.drawing", "nSD.block", "pSD.drawing",
          "NWell.drawing", "PWell.block", "ThickGateOx.drawing", "TRANS.drawing", "EmWind.drawing", "SalBlock.drawing",
@@ -25,10 +27,6 @@ TERMINALS = {**{kind: ("D", "G", "S", "B") for kind in MOS}, NPN: ("C", "B", "E"
 
 # The npn13G2 models take an emitter of 0.07 x 0.90 um for each of Nx windows.
 NPN_EMITTER_UM = (0.07, 0.90)
-
-
-class LayoutError(ValueError):
-    pass
 
 
 @dataclass
@@ -74,25 +72,7 @@ class Recognised:
 
 
 def read_layout(path, top=None):
-    import klayout.db as db
-
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"layout {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"layout {path} can't be read: {str(error).splitlines()[0]}") from None
-    if top is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise LayoutError(f"layout {path} has {len(tops)} top cells; name one with --top")
-        return layout, tops[0]
-    cell = layout.cell(top)
-    if cell is None:
-        raise LayoutError(f"layout {path} has no top cell {top}")
-    return layout, cell
+    return gds.read(path, top)
 
 
 def top_labels(layout, cell, table):

@@ -2,7 +2,8 @@
 
 import argparse
 import sys
-from pathlib import Path
+
+from . import gds
 
 PINS = ("VDD", "VSS", "IH", "IL", "IR", "IX", "I1", "I2")
 PROBED = ("E12", "E34", "B1", "B2", "C1", "C2", "NA", "NB")
@@ -21,17 +22,7 @@ def labels(path, top="pwl_cell"):
     """{net name: [metal names]} of the texts in the top cell that sit on a shape of their own metal."""
     import klayout.db as db
 
-    path = Path(path)
-    if not path.is_file():
-        raise LabelError(f"layout {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LabelError(f"layout {path} can't be read: {str(error).splitlines()[0]}") from None
-    cell = layout.cell(top)
-    if cell is None:
-        raise LabelError(f"layout {path} has no top cell {top}")
+    layout, cell = gds.read(path, top, LabelError)
     found = {}
     for metal, (number, datatype) in METALS.items():
         text_layer = layout.find_layer(number, TEXT_DATATYPE)

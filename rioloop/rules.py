@@ -5,9 +5,11 @@ import math
 import sys
 import time
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
+
+from . import gds
+from .gds import LayoutError
 
 LAYERS = {
     "Activ": (1, 0),
@@ -55,10 +57,6 @@ GROUPS = {"LU.b": ("LU.b",), "wide-line spacing": tuple(rule.name for rule in SP
 SEARCH_FACTOR = 2.0
 
 
-class LayoutError(ValueError):
-    pass
-
-
 @dataclass
 class Finding:
     rule: str
@@ -95,20 +93,7 @@ def worst(findings):
 
 
 def load(path, top="pwl_cell"):
-    import klayout.db as db
-
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"layout {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"layout {path} can't be read: {str(error).splitlines()[0]}") from None
-    cell = layout.cell(top)
-    if cell is None:
-        raise LayoutError(f"layout {path} has no top cell {top}")
-    return layout, cell
+    return gds.read(path, top)
 
 
 def region(layout, cell, name):

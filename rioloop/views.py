@@ -9,7 +9,7 @@ import sys
 from decimal import Decimal
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, gds
 from .extract_stack import StackError, read_layer_table
 from .labels import PINS
 
@@ -82,19 +82,7 @@ def metal_layers(root=None):
 
 
 def read_layout(path, top):
-    import klayout.db as db
-
-    path = Path(path)
-    if not path.is_file():
-        raise ViewError(f"layout {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ViewError(f"layout {path} can't be read: {str(error).splitlines()[0]}") from None
-    cell = layout.cell(top)
-    if cell is None:
-        raise ViewError(f"layout {path} has no cell {top}")
+    layout, cell = gds.read(path, top, ViewError)
     if cell.bbox().empty():
         raise ViewError(f"cell {top} of {path} is empty")
     return layout, cell

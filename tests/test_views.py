@@ -155,7 +155,7 @@ def test_missing_and_garbled_layout(tmp_path):
     layout = db.Layout()
     layout.create_cell("other").shapes(layout.layer(*METAL1)).insert(db.DBox(0, 0, 1, 1))
     layout.write(str(other))
-    with pytest.raises(ViewError, match="has no cell pwl_cell") as error:
+    with pytest.raises(ViewError, match="has no top cell pwl_cell") as error:
         views.write_lef(other, tmp_path / "out.lef")
     print(error.value)
     assert views.main(["lef", str(garbled), "--output", str(tmp_path / "out.lef")]) == 1
