@@ -95,8 +95,8 @@ def table(design, samples=40, seed=1, folder=ROOT / "build" / "prediction"):
                 misses.append(f"sigma of {name} of {programming.name}")
             lines.append(f"| {programming.name} | {name} | {model[name]['sigma']:.3f} | {sigma:.3f} | {model[name]['low']:+.2f} / {model[name]['high']:+.2f} "
                          f"| {mean - 3 * sigma:+.2f} / {mean + 3 * sigma:+.2f} | {'miss' if miss else ''} |")
-    lines += ["", f"The stated tolerance of a sigma is {SIGMA_TOLERANCE:.0%} of the simulated one, which is about twice "
-              f"the error of a sigma estimated from {samples} samples."]
+    lines += ["", f"The stated tolerance of a sigma is {SIGMA_TOLERANCE:.0%} of the simulated one. A sigma estimated from "
+              f"{samples} samples has a standard error of about {1 / np.sqrt(2 * (samples - 1)):.0%} of itself."]
 
     # area and bandwidth
     area, drawn = estimate_area(design), layout_area()
