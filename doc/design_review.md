@@ -7,7 +7,7 @@ The plan of the cell was reviewed before design work started, by reading it agai
 | 1 Off output breaks the VCE limit | VCE of the off HBT 1.54 V at tt, 27 C, 1.98 V without a cascode | binding row | sg13_hv_nmos cascode with its gate at VDD in each output (out_cascode) | rows vce_150_250 and vce_50_350 at every corner | covered: met at every corner on the extracted netlist, worst 1.304 V at ff, 125 C, 1.98 V (`signoff run` of commit ab72bb1, SIGNOFF PASS) |
 | 2 Rectifier knee too soft when hot | off output 1.11% at ff, 125 C, 1.98 V with 400/8 um copies at full current | binding row | copies at 1/K (K = 2), 200/2 um rectifier copies, knee-side copies left without cascodes | rows off_* and plateau_* at ff and 125 C; tests/test_measure.py knee cases | covered: off output at most 0.22% of I_H and plateau at most 1.42% of I_H at ff, 125 C (same run) |
 | 3 Probed inner nets not labelled | a probe under a layout fault reaches only nets labelled in the top cell | fault check | E12, E34, B1, B2, C1, C2, NA and NB labelled on metal in the top cell by rioloop/layout.py | `rioloop.labels` in CI (`make layout-checks`), and the faults q2_area_150_250 and q2_area_50_350 | covered: all 8 pins and 8 probed nets labelled, and both Q2-area faults caught by signoff's faults check (same run) |
-| 4 Monte Carlo statistic adds the systematic error | mean plus 3 sigma against 5% of S | binding row | budget of systematic plus 3 sigma; 24 units a loop transistor | the eight mismatch rows; the model's prediction and a 200-sample run in the mismatch report | covered: worst end of mean -/+ 3 sigma 4.64% of S (i2 right, 150/250) in 40 samples (same run); the model's sigma within 17% of a 200-sample ngspice run on the schematic (prediction table) and within 9% of a 200-sample run on the extracted netlist (report on mismatch) |
+| 4 Monte Carlo statistic adds the systematic error | mean plus 3 sigma against 5% of S | binding row | budget of systematic plus 3 sigma; 24 units a loop transistor | the eight mismatch rows; the model's prediction and a 200-sample run in the mismatch report | covered: worst end of mean -/+ 3 sigma 4.64% of S (i2 right, 150/250) in 40 samples (same run); the model's sigma within 18% of a 200-sample ngspice run on the schematic (prediction table) and within 9% of a 200-sample run on the extracted netlist (report on mismatch) |
 | 5 Slope sign of i1 | abs(slope / m - 1) reads 200% for an ideal falling ramp | every slope row | i1 is compared with -m and i2 with +m | tests/test_measure.py: ideal curves read zero, swapped outputs read 200% | covered |
 | 6 E34 follows the resistor corner | E34 at 0.27 V at the bcs corner moves the breakpoints | binding row | breakpoint copies cascoded, E34 held by the flipped follower | crossing study | covered: no row missed at any crossing; with bcs resistors the worst breakpoint is 0.83% of S (ss MOS, 125 C, 1.98 V), and the worst of all crossings 1.10% of S (ff MOS with wcs resistors and HBTs, 125 C, 1.98 V), on the extracted netlist (crossing study at commit ce02d13) |
 | 7 Headroom and IX compliance | IX pin at 0.06 V at ss, -40 C for 50/350 with 400/8 um devices | plan row | mirrors sized from the 1.62 V stack | rows compliance_ix_* at every corner | covered: lowest V(IX) 0.470 V at ss, -40 C, 1.62 V for 50/350 ({run}) |
