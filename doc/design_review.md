@@ -12,7 +12,7 @@ The plan of the cell was reviewed before design work started, by reading it agai
 | 6 E34 follows the resistor corner | E34 at 0.27 V at the bcs corner moves the breakpoints | binding row | breakpoint copies cascoded, E34 held by the flipped follower | crossing study | covered: no row missed at any crossing; with bcs resistors the worst breakpoint is 0.83% of S (ss MOS, 125 C, 1.98 V), and the worst of all crossings 1.10% of S (ff MOS with wcs resistors and HBTs, 125 C, 1.98 V), on the extracted netlist (crossing study at commit ce02d13) |
 | 7 Headroom and IX compliance | IX pin at 0.06 V at ss, -40 C for 50/350 with 400/8 um devices | plan row | mirrors sized from the 1.62 V stack | rows compliance_ix_* at every corner | covered: lowest V(IX) 0.470 V at ss, -40 C, 1.62 V for 50/350 ({run}) |
 | 8 E34 holder cannot reach 60 degrees | about 6 degrees with the shunt gate alone | plan row | follower at I_H/4, 70 x 70 um cap_cmim at the shunt gate | rows e34_phase_margin and e34_start; the hand formula of the two-pole loop in the E34 loop report | covered: phase margin at least 65.5 degrees and start-up within 0.21 us at every corner (same run) |
-| 9 CI time and convergence at 125 C | 24 s a sweep reported, not reproduced | CI | S/50 steps, each point from the last; 100 Newton steps a point | doc/bench_timing.md; the CI time printed by .ci/run | covered: one DC run takes 1.0 to 3.3 s on the schematic and 3.7 to 14.3 s on the own extractor's netlist (extraction note), and `.ci/run` of commit ce02d13 on a clean clone took 645 s on 8 cores |
+| 9 CI time and convergence at 125 C | 24 s a sweep reported, not reproduced | CI | S/50 steps, each point from the last; 100 Newton steps a point | doc/bench_timing.md; the CI time printed by .ci/run | covered: one DC run takes 1.0 to 3.3 s on the schematic and 3.7 to 14.3 s on the own extractor's netlist (extraction note), and `.ci/run` on a clean clone took 645 s on 8 cores (commit ce02d13) and 2,228 s on 2 cores (commit c99072c) |
 | 10 Channel-length modulation spends the breakpoint budget | +2.85% of S at ff, 125 C, 1.98 V with plain copies | binding row | low-voltage cascodes on the I_R and I_L mirrors, the ix copy into NB and the rectifier B mirror, and on the I_H diode | rows breakpoint_* at 125 C and 1.98 V | covered: worst breakpoint 0.94% of S at ff, 125 C, 1.98 V (same run) |
 | 11 Stretch rows out of reach | 48,000 um2 of gate and 2.0 MHz for the first cut | stretch row | 1/K copies, short cascodes | stretch rows area and bandwidth, printed each run; the bandwidth report | bandwidth met: 12.5 MHz at ff, 15.4 MHz at tt, within 19% of the dominant node's hand estimate; area missed: 67,567 um2 against 10,000 um2 (same run), printed as a missed stretch row |
 | 12 Pending wildcard hides a regression | a met ROW/schematic hidden by ROW* | CI | the locked list names ROW and ROW/schematic apart | signoff/pending, narrowed by signoff's own check | covered |
