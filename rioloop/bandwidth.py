@@ -1,4 +1,4 @@
-"""Bandwidth of the cell: the ac bench against a hand estimate from the dominant node"""
+"""Bandwidth report"""
 
 import math
 

@@ -1,4 +1,4 @@
-"""Common-centroid, dummy-ring and guard-ring check of the loop arrays"""
+"""Loop array check"""
 
 import argparse
 import sys

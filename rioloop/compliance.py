@@ -1,4 +1,4 @@
-"""Output compliance: the lowest voltage at an output pin that keeps its full current"""
+"""Output compliance"""
 
 import math
 from pathlib import Path

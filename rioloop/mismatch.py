@@ -1,4 +1,4 @@
-"""Breakpoint shifts under mismatch: the model's prediction against signoff's Monte Carlo runs"""
+"""Mismatch report"""
 
 import csv
 import math
