@@ -2,9 +2,7 @@
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -126,14 +124,9 @@ def _bench(header, cell, programming, ix, vdd, analysis):
 
 
 def _ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    errors = sorted({match.group(0) for match in ngspice.ERRORS.finditer(log)})
-    if done.returncode or errors:
-        raise LoopError(f"ngspice failed in {folder}: {errors or done.returncode}")
+    errors = ngspice.run_deck(folder, deck)
+    if errors:
+        raise LoopError(f"ngspice failed in {folder}: {errors}")
 
 
 def _complex(path):
@@ -172,12 +165,10 @@ def measure(folder, header_path, netlist, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rioloop.loop", description="print the E34 loop's phase margin and start-up time")
     parser.parse_args(argv)
-    try:
-        folder, header, netlist = (os.environ[f"SIGNOFF_{key}"] for key in ("DIR", "HEADER", "NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"rioloop.loop: {error.args[0]} is not set; run this as a command bench of signoff", file=sys.stderr)
+    given = ngspice.command_bench("rioloop.loop")
+    if given is None:
         return 2
+    folder, header, netlist, vdd = given
     try:
         margin, start = measure(folder, header, netlist, vdd)
     except (LoopError, OSError, ValueError) as error:

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -133,6 +134,30 @@ def run_one(run, folder, kit=KIT):
     if code != 0:
         errors.append(f"exit code {code}")
     return Outcome(run, folder, log, seconds, errors)
+
+
+def run_deck(folder, deck):
+    """Run a whole deck in folder, as a command bench of signoff does with its header; returns the errors found."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    errors = sorted({match.group(0) for match in ERRORS.finditer(log)})
+    if done.returncode:
+        errors.append(f"exit code {done.returncode}")
+    return errors
+
+
+def command_bench(prog):
+    """(folder, header, netlist, vdd) that signoff gives a command bench, or None with a message when it is not one."""
+    try:
+        folder, header, netlist = (os.environ[f"SIGNOFF_{key}"] for key in ("DIR", "HEADER", "NETLIST"))
+        return folder, header, netlist, float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        print(f"{prog}: {error.args[0]} is not set; run this as a command bench of signoff", file=sys.stderr)
+        return None
 
 
 def _work(job):

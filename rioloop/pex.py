@@ -1,7 +1,6 @@
 """Extracted against schematic slope"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -36,8 +35,6 @@ def _deck(header, body, netlist, vdd):
 
 def run(folder, header_path, extracted, schematic=SCHEMATIC, vdd=1.8):
     """Both DC benches on both netlists in folder; returns the sweeps by netlist and programming."""
-    import subprocess
-
     header = Path(header_path).read_text()
     design = design_file.load()
     sweeps = {"extracted": {}, "schematic": {}}
@@ -46,15 +43,11 @@ def run(folder, header_path, extracted, schematic=SCHEMATIC, vdd=1.8):
             raise PexError(f"netlist {netlist} does not exist")
         for name, programming in PROGRAMMINGS.items():
             place = Path(folder) / f"{label}_{name}"
-            place.mkdir(parents=True, exist_ok=True)
             body = ngspice.strip_title(decks.dc_bench(design, programming))
-            (place / "deck.sp").write_text(_deck(header, body, Path(netlist).resolve(), vdd))
             print(f"pex: {label} netlist, {name}", flush=True)
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, capture_output=True, text=True)
-            (place / "run.log").write_text(done.stdout + done.stderr)
-            errors = sorted({match.group(0) for match in ngspice.ERRORS.finditer(done.stdout + done.stderr)})
-            if done.returncode or errors:
-                raise PexError(f"ngspice failed on the {label} netlist for {name}: {errors or done.returncode}; see {place}/run.log")
+            errors = ngspice.run_deck(place, _deck(header, body, Path(netlist).resolve(), vdd))
+            if errors:
+                raise PexError(f"ngspice failed on the {label} netlist for {name}: {errors}; see {place}/run.log")
             sweeps[label][name] = measure.read_sweep(place / "dc.txt", programming)
     return sweeps
 
@@ -62,12 +55,10 @@ def run(folder, header_path, extracted, schematic=SCHEMATIC, vdd=1.8):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rioloop.pex", description="print pex.slope_delta_pct at signoff's corner")
     parser.parse_args(argv)
-    try:
-        folder, header, netlist = (os.environ[f"SIGNOFF_{key}"] for key in ("DIR", "HEADER", "NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"rioloop.pex: {error.args[0]} is not set; run this as a command bench of signoff", file=sys.stderr)
+    given = ngspice.command_bench("rioloop.pex")
+    if given is None:
         return 2
+    folder, header, netlist, vdd = given
     try:
         sweeps = run(folder, header, netlist, vdd=vdd)
         delta = slope_delta(sweeps["extracted"], sweeps["schematic"])

@@ -47,3 +47,20 @@ def test_header_picks_mismatch_sections():
 def test_unknown_kit_fails():
     with pytest.raises(SimulationError, match="nokit"):
         ngspice.header(TT, kit="nokit")
+
+
+def test_run_deck_reports_errors(tmp_path):
+    good = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    assert ngspice.run_deck(tmp_path / "good", good) == []
+    assert "v(b) = 5" in (tmp_path / "good" / "run.log").read_text()
+    broken = "* broken\nv1 a 0 1\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
+    errors = ngspice.run_deck(tmp_path / "broken", broken)
+    print(errors)
+    assert errors
+
+
+def test_command_bench_outside_signoff(monkeypatch, capsys):
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(key, raising=False)
+    assert ngspice.command_bench("rioloop.test") is None
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
