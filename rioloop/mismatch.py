@@ -1,11 +1,9 @@
 """Mismatch report"""
 
-import csv
-import math
 import re
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, report
 from .model import PROGRAMMINGS, SHIFTS, predict_mismatch
 
 # The model's sigma may differ from the sigma of the largest run by this share of the latter
@@ -21,29 +19,17 @@ def shifts(values_csv):
     """{(programming, shift): (mean, sigma, samples)} of the mismatch rows of a signoff values.csv, whose two values
     of a row are mean - 3 sigma and mean + 3 sigma."""
     path = Path(values_csv)
-    if not path.is_file():
-        raise MismatchError(f"{path} does not exist")
     ends, counts = {}, {}
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise MismatchError(f"{path} is not a values.csv of signoff (no row, where and value columns)")
-        for entry in reader:
-            found = re.fullmatch(r"mismatch_(i[12]_(?:left|right))_(\d+_\d+)", entry["row"])
-            if not found:
-                continue
-            samples = re.search(r"3sigma of (\d+) samples", entry["where"])
-            if not samples:
-                raise MismatchError(f"{path}: row {entry['row']} is not a 3 sigma statistic ({entry['where']!r})")
-            try:
-                value = float(entry["value"])
-            except ValueError:
-                value = float("nan")
-            if not math.isfinite(value):
-                raise MismatchError(f"{path}: row {entry['row']} has the value {entry['value']!r}")
-            key = (found.group(2), f"{found.group(1)}_shift_pct")
-            ends.setdefault(key, []).append(value)
-            counts[key] = int(samples.group(1))
+    for name, where, value in report.entries(path, MismatchError):
+        found = re.fullmatch(r"mismatch_(i[12]_(?:left|right))_(\d+_\d+)", name)
+        if not found:
+            continue
+        samples = re.search(r"3sigma of (\d+) samples", where)
+        if not samples:
+            raise MismatchError(f"{path}: row {name} is not a 3 sigma statistic ({where!r})")
+        key = (found.group(2), f"{found.group(1)}_shift_pct")
+        ends.setdefault(key, []).append(value)
+        counts[key] = int(samples.group(1))
     result = {}
     for key, values in ends.items():
         if len(values) != 2:

@@ -1,6 +1,7 @@
 """Tables of signoff's spec values"""
 
 import csv
+import math
 import tomllib
 from pathlib import Path
 
@@ -13,34 +14,45 @@ class ReportError(ValueError):
     pass
 
 
-def worst_by_corner(values_csv, limits=LIMITS):
-    """{row: {corner: (value, where)}}, the worst value of each row at each corner of a values.csv."""
-    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
+def entries(values_csv, error=ReportError):
+    """[(row, where, value)] of a signoff values.csv; a missing file, other columns or a value that is not a
+    finite number raise error."""
     path = Path(values_csv)
     if not path.is_file():
-        raise ReportError(f"{path} does not exist")
-    found = {}
+        raise error(f"{path} does not exist")
+    found = []
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ReportError(f"{path} is not a values.csv of signoff (no row, where and value columns)")
+            raise error(f"{path} is not a values.csv of signoff (no row, where and value columns)")
         for entry in reader:
-            row = rows.get(entry["row"])
-            if row is None:
-                raise ReportError(f"{path}: row {entry['row']} is not in the limits file")
             try:
                 value = float(entry["value"])
             except ValueError:
-                raise ReportError(f"{path}: row {entry['row']} has the value {entry['value']!r}") from None
-            corner = entry["where"].split()[0].rstrip(",")
+                value = math.nan
+            if not math.isfinite(value):
+                raise error(f"{path}: row {entry['row']} has the value {entry['value']!r}")
+            found.append((entry["row"], entry["where"], value))
+    return found
 
-            # signed shifts are judged by their size; the worst has the least margin to the row's limit
-            size = abs(value) if row["figure"].endswith("_shift_pct") else value
-            margins = ([size - row["min"]] if "min" in row else []) + ([row["max"] - size] if "max" in row else [])
-            margin = min(margins, default=-abs(value))
-            known = found.setdefault(entry["row"], {}).get(corner)
-            if known is None or margin < known[2]:
-                found[entry["row"]][corner] = (value, entry["where"], margin)
+
+def worst_by_corner(values_csv, limits=LIMITS):
+    """{row: {corner: (value, where)}}, the worst value of each row at each corner of a values.csv."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
+    found = {}
+    for name, where, value in entries(values_csv):
+        row = rows.get(name)
+        if row is None:
+            raise ReportError(f"{values_csv}: row {name} is not in the limits file")
+        corner = where.split()[0].rstrip(",")
+
+        # signed shifts are judged by their size; the worst has the least margin to the row's limit
+        size = abs(value) if row["figure"].endswith("_shift_pct") else value
+        margins = ([size - row["min"]] if "min" in row else []) + ([row["max"] - size] if "max" in row else [])
+        margin = min(margins, default=-abs(value))
+        known = found.setdefault(name, {}).get(corner)
+        if known is None or margin < known[2]:
+            found[name][corner] = (value, where, margin)
     return {name: {corner: (value, where) for corner, (value, where, _) in corners.items()} for name, corners in found.items()}
 
 

@@ -37,6 +37,8 @@ def test_missing_and_garbled(tmp_path):
         report.worst_by_corner(garbled)
     with pytest.raises(ReportError, match="value"):
         report.worst_by_corner(values(tmp_path, ["slope_150_250,tt temp=27 vdd=1.8,none,%,layout"]))
+    with pytest.raises(ReportError, match="value"):
+        report.worst_by_corner(values(tmp_path, ["slope_150_250,tt temp=27 vdd=1.8,nan,%,layout"]))
     with pytest.raises(ReportError, match="not in the limits"):
         report.worst_by_corner(values(tmp_path, ["nokit_row,tt temp=27 vdd=1.8,1,%,layout"]))
 
