@@ -1,6 +1,6 @@
 # Design review table
 
-The plan of the cell was reviewed before design work started, by reading it against the requirements and the locked specification and by working concrete cases through it. Its findings and their fixes are recorded with the plan. This table names, for each finding, what the project has done about it and the test or run that covers it. A finding counts as covered only when the named test or run exists and passes. The second review of the plan added cases 13 and 14: case 13 was checked by simulation of the first cut, case 14 by the crossing study of the sized cell.
+The findings against the plan of the cell and their fixes are recorded in the design review that comes with the plan, and this project did not redo that review. This table names, for each finding, what the project has done about it and the test or run that covers it. A finding counts as covered only when the named test or run exists and passes. Cases 13 and 14 come from a second review of the plan, filed as an issue: case 13 was checked by simulation of the first cut, case 14 by the crossing study of the sized cell.
 
 | Finding | Failing case | Severity | Fix in the design | Covered by | Status |
 |---|---|---|---|---|---|
