@@ -1,6 +1,6 @@
 # Design review table
 
-The findings against the plan of the cell and their fixes are recorded in the design review that comes with the plan, and this project did not redo that review. This table names, for each finding, what the project has done about it and the test or run that covers it. A finding counts as covered only when the named test or run exists and passes. Cases 13 and 14 come from a second review of the plan, filed as an issue: case 13 was checked by simulation of the first cut, case 14 by the crossing study of the sized cell.
+The findings against the plan of the cell and their fixes are recorded in the design review that comes with the plan, and this project did not redo that review. This table names, for each finding, what the project has done about it and the test or run that covers it. A finding counts as covered only when the named test or run exists and passes. Cases 13 and 14 come from a second review of the plan, filed as an issue: case 13 was checked by DC runs of the sized cell at I_H = 50 and 150 uA, case 14 by the crossing study.
 
 | Finding | Failing case | Severity | Fix in the design | Covered by | Status |
 |---|---|---|---|---|---|
