@@ -16,6 +16,9 @@ ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 # Centroids must agree to the kit's manufacturing grid.
 GRID_UM = 0.005
 
+# Unit positions closer than this share a column or row; the unit pitch is 8 um.
+COLUMN_UM = 1.0
+
 
 @dataclass
 class ArrayResult:
@@ -83,8 +86,12 @@ def enclosed(points, holes):
 
 
 def _pitch(values):
-    steps = np.diff(np.unique(np.round(values, 3)))
-    steps = steps[steps > GRID_UM]
+    # Measure the steps between the first values of each column or row, because a unit that sits off its place
+    # would otherwise shorten the step to the next one and shift every place beyond it. Such a unit then reads as
+    # a hole at its place.
+    values = np.unique(np.round(values, 3))
+    firsts = values[np.concatenate([[True], np.diff(values) > COLUMN_UM])]
+    steps = np.diff(firsts)
     return float(np.min(steps)) if len(steps) else None
 
 

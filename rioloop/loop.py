@@ -130,7 +130,10 @@ def _ngspice(folder, deck):
 
 
 def _complex(path):
-    data = np.loadtxt(path)
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise LoopError(f"{path} can't be read: {error}") from None
     if data.ndim != 2 or data.shape[1] != 7:
         raise LoopError(f"{path} is not a frequency and three complex columns")
     return data[:, 0], [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(3)]

@@ -1,6 +1,7 @@
 """Extracted against schematic slope"""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -23,7 +24,12 @@ def slope_delta(extracted_sweeps, schematic_sweeps):
         extracted = measure.ramps(extracted_sweeps[name], programming)
         schematic = measure.ramps(schematic_sweeps[name], programming)
         for output in ("i1", "i2"):
-            worst = max(worst, abs(extracted[output][0] / schematic[output][0] - 1) * 100)
+            delta = abs(extracted[output][0] / schematic[output][0] - 1) * 100
+            # Fail a NaN here, because max() would drop it and the row would read 0.
+            if not math.isfinite(delta):
+                raise PexError(f"the {output} slopes of {name} give no finite ratio (extracted {extracted[output][0]!r}, "
+                               f"schematic {schematic[output][0]!r})")
+            worst = max(worst, delta)
     return worst
 
 

@@ -128,12 +128,23 @@ class Evaluation:
     failed: list = field(default_factory=list)
 
 
+def least_margin(dc_rows, measured):
+    """The least margin of the DC rows over [(bench, label, figures)] of the corner points, and where it falls."""
+    worst, where = math.inf, ""
+    for run_name, label, found in measured:
+        for row in dc_rows:
+            bench, name = row["figure"].split(".")
+            if bench == run_name and margin(row, found[name]) < worst:
+                worst, where = margin(row, found[name]), f"{row['name']} at {label}"
+    return worst, where
+
+
 def evaluate(design, folder, mismatch=0, seed=1, workers=None):
     """Worst normalised margin of the DC rows over every corner point, and of the Monte Carlo rows if asked."""
     dc_rows, mc_rows = rows()
     runs = [decks.dc_run(design, programming, corner) for programming in PROGRAMMINGS.values() for corner in points()]
     outcomes = ngspice.run_batch(runs, Path(folder) / "dc", workers)
-    worst, where, figures, failed = math.inf, "", {}, []
+    measured, figures, failed, failing = [], {}, [], ""
     for outcome in outcomes:
         programming = PROGRAMMINGS[outcome.run.name.removeprefix("dc_")]
         label = f"{outcome.run.name} {outcome.run.corner.label()}"
@@ -143,13 +154,13 @@ def evaluate(design, folder, mismatch=0, seed=1, workers=None):
             found = measure.figures(measure.read_sweep(outcome.folder / "dc.txt", programming), programming)
         except measure.MeasureError as error:
             failed.append(f"{label}: {error}")
-            worst, where = -math.inf, label
+            failing = label
             continue
         figures[label] = found
-        for row in dc_rows:
-            bench, name = row["figure"].split(".")
-            if bench == outcome.run.name and margin(row, found[name]) < worst:
-                worst, where = margin(row, found[name]), f"{row['name']} at {label}"
+        measured.append((outcome.run.name, label, found))
+    worst, where = least_margin(dc_rows, measured)
+    if failed:
+        worst, where = -math.inf, failing
     count = len(runs)
     if mismatch and worst > -math.inf:
         typical = ngspice.corners()["tt"]

@@ -16,6 +16,8 @@ SOURCE = ROOT / "views" / "pwl_cell.va"
 COMPILED = ROOT / "build" / "views" / "pwl_cell.osdi"
 # Output pin voltage at which the fit takes the Early factor, the load's drop below 1.8 V at 100 uA
 PIN_V = 0.95
+# Largest difference from the transistor level over a sweep, % of I_H
+LIMIT_PCT = 1.0
 
 
 class ModelError(RuntimeError):
@@ -106,6 +108,21 @@ def _outputs_only(body):
     return re.sub(r"(?m)^wrdata dc\.txt .*$", "wrdata dc.txt i1 i2", body)
 
 
+def sweep_difference(transistor, behavioural, corner, programming):
+    """Largest difference of i1 and i2 between two sweeps of (ix, i1, i2) rows, % of I_H, and whether it misses."""
+    transistor, behavioural = np.atleast_2d(transistor), np.atleast_2d(behavioural)
+    if transistor.shape != behavioural.shape or transistor.shape[1] != 3 \
+            or not np.allclose(transistor[:, 0], behavioural[:, 0], rtol=0, atol=programming.step * 1e-3):
+        raise ModelError(f"the sweeps of {programming.name} at {corner} do not line up")
+    if not (np.isfinite(transistor).all() and np.isfinite(behavioural).all()):
+        raise ModelError(f"a sweep of {programming.name} at {corner} holds a value that is not finite")
+    difference = np.abs(transistor[:, 1:] - behavioural[:, 1:]) / programming.ih * 100
+    worst = np.unravel_index(np.argmax(difference), difference.shape)
+    i1_pct, i2_pct = float(difference[:, 0].max()), float(difference[:, 1].max())
+    return {"corner": corner, "programming": programming.name, "i1_pct": i1_pct, "i2_pct": i2_pct,
+            "at_ua": float(transistor[worst[0], 0] * 1e6), "miss": max(i1_pct, i2_pct) > LIMIT_PCT}
+
+
 def compare(design, folder=ROOT / "build" / "veriloga", compiled=COMPILED):
     """Largest difference of i1 and i2 between the Verilog-A model and the transistor level, % of I_H, by corner."""
     known = ngspice.corners()
@@ -127,12 +144,7 @@ def compare(design, folder=ROOT / "build" / "veriloga", compiled=COMPILED):
             if not outcome.ok:
                 raise ModelError(f"{outcome.run.name} at {name} failed: {outcome.errors}; see {outcome.folder}")
         transistor, behavioural = (np.loadtxt(outcome.folder / "dc.txt", skiprows=1) for outcome in pair)
-        if transistor.shape != behavioural.shape or transistor.shape[1] != 3:
-            raise ModelError(f"the sweeps of {programming.name} at {name} do not line up")
-        difference = np.abs(transistor[:, 1:] - behavioural[:, 1:]) / programming.ih * 100
-        worst = np.unravel_index(np.argmax(difference), difference.shape)
-        found.append({"corner": name, "programming": programming.name, "i1_pct": float(difference[:, 0].max()),
-                      "i2_pct": float(difference[:, 1].max()), "at_ua": float(transistor[worst[0], 0] * 1e6)})
+        found.append(sweep_difference(transistor, behavioural, name, programming))
     return found
 
 
@@ -160,11 +172,11 @@ def report(design):
     lines += ["", f"The largest fit residual against the model is {residual * 100:.2f}% of I_H.", "",
               "The model is compiled by OpenVAF, loaded by ngspice as an OSDI device and run in the DC benches beside the "
               "transistor-level schematic. The table gives the largest difference over each sweep, in % of I_H, "
-              "against the limit of 1% of I_H.", "",
+              f"against the limit of {LIMIT_PCT:g}% of I_H.", "",
               "| Corner | Programming | i1 | i2 | At ix (uA) | |", "|---|---|---|---|---|---|"]
     misses = []
     for entry in found:
-        miss = max(entry["i1_pct"], entry["i2_pct"]) > 1.0
+        miss = entry["miss"]
         if miss:
             misses.append(f"{entry['programming']} at {entry['corner']}")
         lines.append(f"| {entry['corner']} | {entry['programming']} | {entry['i1_pct']:.3f} | {entry['i2_pct']:.3f} | {entry['at_ua']:g} | {'miss' if miss else ''} |")

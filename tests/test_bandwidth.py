@@ -30,6 +30,13 @@ def test_just_inside_and_past_the_tolerance():
     assert not inside["miss"] and past["miss"] and low["miss"]
 
 
+def test_just_inside_the_low_side():
+    found = bandwidth.compare(10.0 / (1 - bandwidth.TOLERANCE + 0.01), {"NT": TAU_10MHZ})
+    print(found)
+    assert found["ratio"] == pytest.approx(1 - bandwidth.TOLERANCE + 0.01)
+    assert not found["miss"]
+
+
 def test_a_factor_of_two_is_caught():
     assert bandwidth.compare(20.0, {"NT": TAU_10MHZ})["miss"]
     assert bandwidth.compare(5.0, {"NT": TAU_10MHZ})["miss"]

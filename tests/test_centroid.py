@@ -1,5 +1,6 @@
 """Common-centroid check"""
 
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -9,6 +10,9 @@ from rioloop import centroid
 from rioloop.centroid import ArrayResult, LayoutError, check, worst
 
 PITCH = 8.0
+
+# manufacturing grid of SG13G2
+GRID_LIMIT_UM = 0.005
 
 
 def guard_ring(top, layout, x0, y0, x1, y1, width=1.0, gap=None):
@@ -23,8 +27,11 @@ def guard_ring(top, layout, x0, y0, x1, y1, width=1.0, gap=None):
             top.shapes(layout.layer(*spec)).insert(db.DBox(*box))
 
 
-def array_layout(path, move=None, drop_dummy=None, swap=None, ring_gap=None, well_over_ring=False):
-    """Two 4 x 4 arrays in checkerboard order with full dummy rings and ptap guard rings; optionally damaged."""
+def array_layout(path, move=None, drop_dummy=None, swap=None, ring_gap=None, well_over_ring=False, shift=None, drop=()):
+    """Two 4 x 4 arrays in checkerboard order with full dummy rings and ptap guard rings; optionally damaged.
+
+    shift moves every q1_unit by (dx, dy) um, and drop leaves out the units at the given (x, y) places.
+    """
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("pwl_cell")
@@ -46,9 +53,13 @@ def array_layout(path, move=None, drop_dummy=None, swap=None, ring_gap=None, wel
     dummies = [entry for entry in placed if entry[0] == "dummy_unit"]
     if drop_dummy is not None:
         placed.remove(dummies[drop_dummy])
+    placed = [entry for entry in placed if (entry[1], entry[2]) not in drop]
     units = [entry for entry in placed if entry[0] == "q1_unit"]
     if move:
         units[0][1] += move
+    for entry in units if shift else ():
+        entry[1] += shift[0]
+        entry[2] += shift[1]
     for name, x, y in placed:
         top.insert(db.DCellInstArray(cells[name].cell_index(), db.DTrans(x, y)))
 
@@ -106,6 +117,35 @@ def test_guard_ring_cut_by_a_well_fails(tmp_path):
     results = check(array_layout(tmp_path / "well.gds", well_over_ring=True))
     print(results[0])
     assert not results[0].guard_ring
+
+
+def test_centroid_error_at_the_grid_limit(tmp_path):
+    # every q1_unit moved by less than the 5 nm grid in x and y, so that every unit stays on its place
+    for shift, within in (((0.004, 0.002), True), ((0.004, 0.004), False)):
+        results = check(array_layout(tmp_path / "shifted.gds", shift=shift))
+        print(results[0], "limit", GRID_LIMIT_UM, "um")
+        assert results[0].centroid_error_um == pytest.approx(math.hypot(*shift), abs=1e-6)
+        assert not results[0].holes and not results[0].missing_dummies and results[0].guard_ring
+        assert results[0].passed is within and results[1].passed
+
+
+def test_unit_just_off_its_place_reads_as_one_hole(tmp_path):
+    # a q1_unit 6 nm off its place leaves that place empty and moves no other place
+    results = check(array_layout(tmp_path / "off.gds", move=0.006))
+    print(results[0])
+    assert len(results[0].holes) == 1 and not results[0].missing_dummies and not results[0].passed
+    assert results[1].passed
+
+
+def test_units_missing_inside_fail(tmp_path):
+    # the q1_unit places (8, 8) and (16, 16) mirror each other about the centre, so the centroids still agree
+    path = array_layout(tmp_path / "holes.gds", drop=((PITCH, PITCH), (2 * PITCH, 2 * PITCH)))
+    results = check(path)
+    for result in results:
+        print(result)
+    assert results[0].centroid_error_um == pytest.approx(0, abs=1e-6) and not results[0].missing_dummies
+    assert len(results[0].holes) == 2 and not results[0].passed and results[1].passed
+    assert centroid.main([str(path)]) == 1
 
 
 def test_worst_in_both_orders():

@@ -7,7 +7,8 @@ from rioloop import labels
 from rioloop.labels import LabelError
 
 
-def labelled(path, names, off_metal=(), text_only=()):
+def labelled(path, names, off_metal=(), text_only=(), beside=(), on_metal3=()):
+    """Metal4 shapes with their texts; beside puts a text 10 nm right of its shape, on_metal3 on the Metal3 text layer."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("pwl_cell")
@@ -16,7 +17,8 @@ def labelled(path, names, off_metal=(), text_only=()):
         x = index * 10.0
         if name not in off_metal:
             top.shapes(metal).insert(db.DBox(x, 0, x + 5, 2))
-        top.shapes(text).insert(db.DText(name, db.DTrans(x + 2.5, 1)))
+        layer = layout.layer(30, 25) if name in on_metal3 else text
+        top.shapes(layer).insert(db.DText(name, db.DTrans(x + 5.01 if name in beside else x + 2.5, 1)))
     for name in text_only:
         child = layout.create_cell("child")
         child.shapes(metal).insert(db.DBox(0, 0, 5, 2))
@@ -42,6 +44,18 @@ def test_label_off_metal(tmp_path):
     assert labels.check(path) == ["C2"]
 
 
+def test_label_just_off_its_metal(tmp_path):
+    path = labelled(tmp_path / "beside.gds", labels.PINS + labels.PROBED, beside=("C2",))
+    print(labels.labels(path))
+    assert labels.check(path) == ["C2"] and labels.main([str(path)]) == 1
+
+
+def test_label_on_the_wrong_metal(tmp_path):
+    path = labelled(tmp_path / "wrong.gds", labels.PINS + labels.PROBED, on_metal3=("B1",))
+    print(labels.labels(path))
+    assert labels.check(path) == ["B1"] and labels.main([str(path)]) == 1
+
+
 def test_label_only_in_a_subcell(tmp_path):
     names = [name for name in labels.PINS + labels.PROBED if name != "NB"]
     path = labelled(tmp_path / "sub.gds", names, text_only=("NB",))
@@ -56,3 +70,11 @@ def test_missing_and_garbled_layout(tmp_path):
     with pytest.raises(LabelError, match="can't be read"):
         labels.check(garbled)
     assert labels.main([str(garbled)]) == 1
+
+
+def test_missing_top_cell(tmp_path, capsys):
+    path = labelled(tmp_path / "other.gds", labels.PINS + labels.PROBED)
+    with pytest.raises(LabelError, match="no top cell nocell"):
+        labels.check(path, top="nocell")
+    assert labels.main([str(path), "--top", "nocell"]) == 1
+    print(capsys.readouterr().err)

@@ -74,10 +74,16 @@ def test_phase_margin_against_the_hand_formula(runs):
 
 
 def test_voltage_injection_alone_reads_the_unloaded_loop(runs):
-    # without the current run the load of b on a is missed: -v(a)/v(b) is H, not T
+    # Voltage injection alone takes the driving side's output impedance Z as zero. The current run of such a driver
+    # holds a and b at 0 V and sends the whole 1 A from b to a, and the reading is then -v(a)/v(b) = H + Z Y.
     frequency, voltage, _ = runs
-    unloaded = -voltage[0] / voltage[1]
-    print("unloaded against loaded at 10 MHz", abs(unloaded[frequency > 1e7][0]), abs(analytic(frequency[frequency > 1e7][0])))
+    ideal_driver = (np.zeros_like(frequency), np.zeros_like(frequency), -np.ones_like(frequency))
+    unloaded = loop.loop_gain((voltage[0], voltage[1], -voltage[2]), ideal_driver)
+    s = 2j * np.pi * frequency
+    hand = G1 * G2 * R1 * R2 / ((1 + s * R1 * C1) * (1 + s * R2 * C2)) + R2 / (1 + s * R2 * C2) * s * CB
+    at = np.argmax(frequency > 1e7)
+    print("unloaded, its hand value and the loop gain at 10 MHz", abs(unloaded[at]), abs(hand[at]), abs(analytic(frequency[at])))
+    assert np.allclose(unloaded, hand, rtol=1e-3)
     assert not np.allclose(unloaded, analytic(frequency), rtol=1e-2)
 
 
@@ -107,6 +113,84 @@ def test_settle_time_fails_without_start():
         loop.settle_time(time, np.zeros(101))
     with pytest.raises(LoopError, match="still moving"):
         loop.settle_time(time, np.linspace(0, 1e-4, 101) + np.where(np.arange(101) == 100, 5e-5, 0))
+
+
+def test_settle_time_at_the_end_of_its_window():
+    # a start that settles after nine tenths of the 20 us transient, at 18 us, is taken as still moving
+    time = 5e-9 * np.arange(4001)
+    for index in (3599, 3601):
+        total = np.where(np.arange(4001) < index, 0, 100e-6)
+        if time[index] < 18e-6:
+            print("settles at", loop.settle_time(time, total))
+            assert loop.settle_time(time, total) == pytest.approx(time[index], abs=1e-15)
+        else:
+            with pytest.raises(LoopError, match="still moving"):
+                loop.settle_time(time, total)
+            print("still moving at", time[index])
+
+
+# the whole bench on wrdata files written by a stand-in for ngspice
+
+SHUNT_CELL = (".subckt pwl_cell VDD VSS IH IL IR IX I1 I2\nxshunt E34 SG VSS VSS sg13_hv_nmos w=1u l=1u ng=1\n"
+              "xfollower SG VREF E34 VSS sg13_hv_nmos w=1u l=1u ng=1\n.ends\n")
+FREQUENCY = np.logspace(3, 10, 281)
+
+
+def two_pole(second_pole):
+    return 100 / ((1 + 1j * FREQUENCY / 1e5) * (1 + 1j * FREQUENCY / second_pole))
+
+
+def bench_files(second_poles, starts_us, garbled=False):
+    """A stand-in for loop._ngspice that writes the AC runs of the given loops and starts in the given times."""
+    poles, starts = iter(second_poles), iter(starts_us)
+
+    def run(place, deck):
+        place.mkdir(parents=True)
+        if "ac dec" in deck:
+            # write v(sg), v(sgb) and i(vtest) of a driving side of zero output impedance into a 1 mS load
+            gain = two_pole(next(poles))
+            runs = {"voltage.txt": [-gain / (1 + gain), 1 / (1 + gain), -1e-3 / (1 + gain)],
+                    "current.txt": [0 * gain, 0 * gain, np.ones_like(gain)]}
+            for name, columns in runs.items():
+                table = np.column_stack([FREQUENCY] + [part for value in columns for part in (value.real, value.imag)])
+                np.savetxt(place / name, table)
+            if garbled:
+                lines = (place / "voltage.txt").read_text().splitlines()
+                words = lines[100].split()
+                lines[100] = " ".join(words[:3] + ["garbled"] + words[4:])
+                (place / "voltage.txt").write_text("\n".join(lines) + "\n")
+        else:
+            time = 5e-9 * np.arange(4001)
+            half = np.where(np.arange(4001) < round(next(starts) * 1e-6 / 5e-9), 0, 50e-6)
+            np.savetxt(place / "start.txt", np.column_stack([time, half, half]))
+
+    return run
+
+
+@pytest.mark.parametrize("second_poles,starts_us", [((10e6, 20e6, 40e6, 80e6), (0.4, 0.2)),
+                                                    ((80e6, 40e6, 20e6, 10e6), (0.2, 0.4))])
+def test_worst_margin_and_slowest_start_in_both_orders(tmp_path, monkeypatch, second_poles, starts_us):
+    (tmp_path / "header.sp").write_text("* header\n")
+    (tmp_path / "cell.spice").write_text(SHUNT_CELL)
+    monkeypatch.setattr(loop, "_ngspice", bench_files(second_poles, starts_us))
+    margin, start = loop.measure(tmp_path / "runs", tmp_path / "header.sp", tmp_path / "cell.spice", 1.8)
+    lowest, _ = loop.phase_margin(FREQUENCY, two_pole(10e6))
+    print("worst margin", margin, "of the 10 MHz pole", lowest, "slowest start", start)
+    assert margin == pytest.approx(lowest, abs=1e-9) and start == pytest.approx(0.4, abs=1e-9)
+
+
+def test_garbled_wrdata_file_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.sp").write_text("* header\n")
+    (tmp_path / "cell.spice").write_text(SHUNT_CELL)
+    monkeypatch.setattr(loop, "_ngspice", bench_files((10e6, 20e6, 40e6, 80e6), (0.2, 0.4), garbled=True))
+    for key, value in (("DIR", tmp_path / "runs"), ("HEADER", tmp_path / "header.sp"), ("NETLIST", tmp_path / "cell.spice"),
+                       ("VDD", "1.8")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    assert loop.main([]) == 1
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert "garbled" in printed.err and "voltage.txt can't be read" in printed.err
+    assert "e34_phase_margin_deg" not in printed.out
 
 
 def test_break_needs_the_shunt(tmp_path):

@@ -26,10 +26,19 @@ def test_rising_i1_reads_about_200_percent(programming):
     assert found["slope_error_pct"] == pytest.approx(200, abs=1e-6)
 
 
-def test_file_round_trip(tmp_path, programming):
+def test_file_round_trip(tmp_path, programming, capsys):
     path = write_sweep(tmp_path / "dc.txt", sweep_of(programming))
     assert measure.main([programming.name, "--sweep", str(path)]) == 0
-    print("read back", path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print("read back", path, printed)
+
+    # ideal currents, collectors and bases at 1 V over emitters at 0.3 V
+    zero = ("slope_error_pct", "breakpoint_error_pct", "i1_left_shift_pct", "i1_right_shift_pct", "i2_left_shift_pct",
+            "i2_right_shift_pct", "plateau_error_pct", "off_output_pct")
+    answers = dict.fromkeys(zero, 0.0) | {"vce_max_v": 0.7, "ix_compliance_v": 1.0}
+    assert sorted(printed) == sorted(answers)
+    for name, value in answers.items():
+        assert float(printed[name]) == pytest.approx(value, abs=1e-9), name
 
 
 def test_hand_calculation_of_a_bent_ramp():
@@ -166,6 +175,19 @@ def test_worst_vce_in_both_orders(programming):
         value = figures(sweep_of(programming, v_xdut_c1=first, v_xdut_b2=second), programming)["vce_max_v"]
         print(programming.name, "vce", value)
         assert value == pytest.approx(1.1, abs=1e-9)
+
+
+def test_vce_of_each_hbt_past_its_limit(programming, limits):
+    # E12 and E34 apart, so that a collector or base read against the other emitter misses the limit
+    ix = programming.sweep()
+    bar = limits["vce_max_v"]["max"]
+    emitters = {"v_xdut_e12": np.full_like(ix, 0.4), "v_xdut_e34": np.full_like(ix, 0.2)}
+    for terminal, emitter in (("c1", 0.4), ("c2", 0.4), ("b1", 0.2), ("b2", 0.2)):
+        high = np.full_like(ix, 1.0)
+        high[5] = emitter + bar + 0.001
+        value = figures(sweep_of(programming, **emitters, **{f"v_xdut_{terminal}": high}), programming)["vce_max_v"]
+        print(programming.name, terminal, "vce", value, "limit", bar)
+        assert value == pytest.approx(bar + 0.001, abs=1e-9) and value > bar
 
 
 # broken inputs

@@ -4,6 +4,7 @@ import pytest
 
 from rioloop import mismatch
 from rioloop.mismatch import MismatchError
+from rioloop.model import PROGRAMMINGS, SHIFTS
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -23,6 +24,43 @@ def test_mean_and_sigma_from_the_two_ends(tmp_path):
         found = mismatch.shifts(values(tmp_path, lines[:2][::order] + lines[2:]))
         print(order, found)
         assert found == {("150_250", "i2_right_shift_pct"): (0.5, 1.0, 40)}
+
+
+def run(tmp_path, name, mean, sigma):
+    """A values.csv whose every mismatch row has the given mean and sigma."""
+    lines = []
+    for programming in PROGRAMMINGS:
+        for shift in SHIFTS:
+            row = f"mismatch_{shift.removesuffix('_shift_pct')}_{programming}"
+            lines += [f'{row},"tt, 3sigma of 40 samples",{end!r},% of S,layout' for end in (mean - 3 * sigma, mean + 3 * sigma)]
+    return values(tmp_path, lines, name)
+
+
+def model(monkeypatch, mean, sigma):
+    monkeypatch.setattr(mismatch, "predict_mismatch", lambda *args: {shift: {"mean": mean, "sigma": sigma} for shift in SHIFTS})
+
+
+def table_rows(text):
+    return [line for line in text.splitlines() if line.startswith(tuple(f"| {name} |" for name in PROGRAMMINGS))]
+
+
+@pytest.mark.parametrize("share, missed", [(1 + mismatch.SIGMA_TOLERANCE - 0.01, False), (1 + mismatch.SIGMA_TOLERANCE + 0.01, True),
+                                           (1 - mismatch.SIGMA_TOLERANCE + 0.01, False), (1 - mismatch.SIGMA_TOLERANCE - 0.01, True)])
+def test_sigma_tolerance_just_inside_and_past(tmp_path, monkeypatch, share, missed):
+    model(monkeypatch, 0.5, share)
+    text = mismatch.document([("run", run(tmp_path, "values.csv", 0.5, 1.0))])
+    rows, misses = table_rows(text), next(line for line in text.splitlines() if line.startswith("Misses:"))
+    print(share, rows[0], misses)
+    assert [row.endswith("| miss |") for row in rows] == [missed] * 8
+    assert (misses == "Misses: none.") is not missed
+
+
+def test_cell_end_farther_from_zero_on_either_side(tmp_path, monkeypatch):
+    model(monkeypatch, -0.5, 1.0)
+    runs = [("plus", run(tmp_path, "plus.csv", 0.5, 1.0)), ("minus", run(tmp_path, "minus.csv", -0.5, 1.0))]
+    rows = table_rows(mismatch.document(runs))
+    print(rows[0])
+    assert all("| -0.50, 1.000, -3.50 | +0.50, 1.000, +3.50 | -0.50, 1.000, -3.50 |" in row for row in rows)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -1,5 +1,7 @@
 """Extracted against schematic slope"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -38,6 +40,28 @@ def test_hand_calculation_against_a_bent_schematic():
     delta = pex.slope_delta(ideal_sweeps(), schematic)
     print("delta", delta)
     assert delta == pytest.approx((1 / 0.98 - 1) * 100, abs=1e-6)
+
+
+def test_extracted_slope_below_the_schematic():
+    # extracted slope 0.98 m against the schematic's 1.0 m: abs(0.98 - 1) = 2%
+    extracted = ideal_sweeps() | {"150_250": scaled(PROGRAMMINGS["150_250"], 1.0, 0.98)}
+    delta = pex.slope_delta(extracted, ideal_sweeps())
+    print("delta", delta)
+    assert delta == pytest.approx(2.0, abs=1e-6)
+
+
+def test_nan_slope_fails(monkeypatch):
+    extracted = ideal_sweeps()
+    ramps = pex.measure.ramps
+
+    def nan_slope(sweep, programming):
+        found = ramps(sweep, programming)
+        return found | {"i2": (math.nan, found["i2"][1])} if sweep is extracted["50_350"] else found
+
+    monkeypatch.setattr(pex.measure, "ramps", nan_slope)
+    with pytest.raises(pex.PexError, match="no finite ratio") as caught:
+        pex.slope_delta(extracted, ideal_sweeps())
+    print(caught.value)
 
 
 def test_missing_programming_fails():

@@ -1,12 +1,9 @@
 """Latch-up and wide-line spacing checks"""
 
-import shutil
-import time
-
 import klayout.db as db
 import pytest
 
-from rioloop import ROOT, rules
+from rioloop import rules
 from rioloop.rules import LAYERS, SPACING_RULES, Finding, LayoutError, check, worst
 
 GRID = 0.005
@@ -253,6 +250,3 @@ def test_clean_layout_passes(tmp_path, capsys):
     print(output)
     assert "LU.b PASS" in output and "wide-line spacing PASS" in output
     assert "TopMetal2 has no shapes" in output and "Metal3 has no shapes" in output
-
-
-# built cell

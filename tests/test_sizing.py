@@ -29,6 +29,17 @@ def test_signed_shift_margin_by_size():
     assert sizing.margin(row, -5.01) < 0 < sizing.margin(row, -4.99)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_over_corners_in_both_orders(order):
+    row = {"name": "slope_150_250", "figure": "dc_150_250.slope_error_pct", "max": 2.0}
+    measured = [("dc_150_250", "dc_150_250 tt_27C_1.8V", {"slope_error_pct": 1.0}),
+                ("dc_150_250", "dc_150_250 ss_125C_1.62V", {"slope_error_pct": 1.5}),
+                ("dc_50_350", "dc_50_350 ss_125C_1.62V", {"slope_error_pct": 1.9})]
+    worst, where = sizing.least_margin([row], measured[::order])
+    print(order, worst, where)
+    assert worst == pytest.approx(0.25) and where == "slope_150_250 at dc_150_250 ss_125C_1.62V"
+
+
 def test_nan_is_the_worst_margin():
     dc_rows, _ = sizing.rows()
     assert sizing.margin(dc_rows[0], float("nan")) == -math.inf

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rioloop import veriloga
-from rioloop.model import PROGRAMMINGS
+from rioloop.model import PROGRAMMINGS, ideal
 
 PARAMETERS = {"alpha": 0.99, "gain_a": 1.0, "gain_b": 1.0, "offset_r": 0.0, "offset_l": 0.0, "knee": 1e-7, "knee_power": 0.0, "early": 189.0,
               "base": 0.0, "base_power": 0.0}
@@ -70,3 +70,60 @@ def test_broken_source_fails(tmp_path):
     broken.write_text("module broken(a); inout a; electrical a; analog begin I(a) <+ ; end endmodule\n")
     with pytest.raises(veriloga.ModelError, match="openvaf failed"):
         veriloga.compile_model(broken, tmp_path / "broken.osdi")
+
+
+def sweeps(programming, error1=0.0, error2=0.0):
+    """Transistor-level sweeps of the ideal cell, and behavioural ones off by % of I_H in i1 at point 10 and in i2 at point 30."""
+    ix = programming.sweep()
+    transistor = np.column_stack([ix, *ideal(ix, programming)])
+    behavioural = transistor.copy()
+    behavioural[10, 1] += error1 / 100 * programming.ih
+    behavioural[30, 2] -= error2 / 100 * programming.ih
+    return transistor, behavioural
+
+
+@pytest.mark.parametrize("error, missed", [(0.99, False), (1.01, True)])
+def test_difference_just_inside_and_past_one_percent(error, missed):
+    programming = PROGRAMMINGS["150_250"]
+    for first, second in ((error, 0.0), (0.0, error)):
+        found = veriloga.sweep_difference(*sweeps(programming, first, second), "tt", programming)
+        print(first, second, found)
+        assert max(found["i1_pct"], found["i2_pct"]) == pytest.approx(error, abs=1e-9)
+        assert found["miss"] is missed
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.6), (0.6, 0.3)])
+def test_unequal_errors_of_i1_and_i2_in_both_orders(first, second):
+    programming = PROGRAMMINGS["50_350"]
+    found = veriloga.sweep_difference(*sweeps(programming, first, second), "ff", programming)
+    print(first, second, found)
+    assert found["i1_pct"] == pytest.approx(first, abs=1e-9) and found["i2_pct"] == pytest.approx(second, abs=1e-9)
+    assert found["at_ua"] == pytest.approx(programming.sweep()[10 if first > second else 30] * 1e6)
+    assert (found["corner"], found["programming"], found["miss"]) == ("ff", "50_350", False)
+
+
+def test_sweeps_that_do_not_line_up_fail():
+    programming = PROGRAMMINGS["150_250"]
+    transistor, behavioural = sweeps(programming)
+    wide = np.column_stack([transistor, transistor[:, 1]])
+    for label, first, second in (("one point short", transistor, behavioural[:-1]), ("one point short", transistor[:-1], behavioural),
+                                 ("a fourth column", transistor, wide), ("a fourth column in both", wide, wide)):
+        with pytest.raises(veriloga.ModelError, match="do not line up") as caught:
+            veriloga.sweep_difference(first, second, "ss", programming)
+        print(label, "-", caught.value)
+
+
+def test_sweeps_at_other_ix_points_fail():
+    programming = PROGRAMMINGS["150_250"]
+    transistor, behavioural = sweeps(programming)
+    behavioural[:, 0] += programming.step / 2
+    with pytest.raises(veriloga.ModelError, match="do not line up"):
+        print(veriloga.sweep_difference(transistor, behavioural, "tt", programming))
+
+
+def test_nan_in_a_sweep_fails():
+    programming = PROGRAMMINGS["150_250"]
+    transistor, behavioural = sweeps(programming)
+    behavioural[20, 1] = np.nan
+    with pytest.raises(veriloga.ModelError, match="not finite"):
+        print(veriloga.sweep_difference(transistor, behavioural, "tt", programming))
