@@ -46,6 +46,27 @@ class Extraction:
         return "\n".join([*lines, f".ends {self.name}", ""])
 
 
+def parts_table(extraction, net, rows_shown=30):
+    """Lines of a table of one net's wire capacitance by part, largest first: the other net, the net whose
+    conductor's plate, edge or sidewall it is, and the level that it reaches."""
+    spelling = {name.lower(): name for name in extraction.names.values()}
+    if net.lower() not in spelling:
+        raise extract_wires.WireError(f"the extraction has no net {net}")
+    net = spelling[net.lower()]
+    rows = [(farads, second if first == net else first, first, part)
+            for (first, second, part), farads in extraction.wiring.parts.items() if net in (first, second) and farads > 0]
+    total = sum(row[0] for row in rows)
+    lines = [f"wire capacitance of {net} by part: {total * 1e15:.2f} fF", f"{'fF':>8}  {'other net':10} {'conductor of':12} part"]
+    rows.sort(key=lambda row: (-row[0], row[1:]))
+    for farads, other, source, (conductor, kind, level) in rows[:rows_shown]:
+        target = f"the {level}" if level in ("substrate", "well") else level
+        lines.append(f"{farads * 1e15:8.3f}  {other:10} {source:12} {conductor} {kind} to {target}")
+    if len(rows) > rows_shown:
+        rest = sum(row[0] for row in rows[rows_shown:])
+        lines.append(f"{rest * 1e15:8.3f}  in {len(rows) - rows_shown} smaller parts")
+    return lines
+
+
 def _sizes(device, dbu):
     parameters = device.parameters
     if device.kind in MOS:
@@ -144,18 +165,23 @@ def main(argv=None):
     parser.add_argument("--kit", default=extract_stack.KIT)
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     parser.add_argument("--itf", help="interconnect technology file in place of the kit's")
+    parser.add_argument("--parts", action="append", default=[], metavar="NET",
+                        help="print the wire capacitance of NET by part (may be given more than once)")
     args = parser.parse_args(argv)
     start = time.perf_counter()
     print(f"extracting {args.gds} with kit {args.kit}", flush=True)
     try:
         extraction = extract(args.gds, args.schematic, args.top, args.kit, args.pdk_root, args.itf,
                              report=lambda text: print(text, flush=True))
+        tables = [parts_table(extraction, net) for net in args.parts]
         write(extraction, args.output)
     except ERRORS as error:
         print(f"rioloop.extract: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.output}: {len(extraction.found.devices)} devices, {len(extraction.wiring.resistors)} resistors, "
           f"{extraction.wiring_farads * 1e15:.1f} fF of wiring in {time.perf_counter() - start:.2f} s")
+    for table in tables:
+        print("\n".join(table))
     return 0
 
 

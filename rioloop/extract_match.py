@@ -8,9 +8,6 @@ from .extract_nets import CAPACITOR, MOS, NPN, RESISTOR, TERMINALS
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
-# Sizes agree within this share, as in signoff's LVS.
-TOLERANCE = 0.01
-
 
 class MatchError(ValueError):
     pass
@@ -100,40 +97,54 @@ def read_schematic(path, name=None):
 
 
 def _classes(netlist):
+    """Device classes that pair devices by their connections alone.
+
+    Every parameter is ignored, because the sizes are signoff's LVS to compare and the extraction writes them
+    as drawn.
+    """
     import klayout.db as db
 
-    classes = {}
-    for kind in MOS:
-        device_class = db.DeviceClassMOS4Transistor()
-        device_class.equal_parameters = (db.EqualDeviceParameters(device_class.parameter_id("W"), 0.0, TOLERANCE)
-                                         + db.EqualDeviceParameters(device_class.parameter_id("L"), 0.0, TOLERANCE))
-        classes[kind] = device_class
+    classes = {kind: db.DeviceClassMOS4Transistor() for kind in MOS}
     classes[NPN] = db.DeviceClassBJT4Transistor()
-    classes[NPN].equal_parameters = db.EqualDeviceParameters(classes[NPN].parameter_id("NE"), 0.0, 0.0)
     classes[RESISTOR] = db.DeviceClassResistorWithBulk()
-    classes[RESISTOR].equal_parameters = (db.EqualDeviceParameters(classes[RESISTOR].parameter_id("W"), 0.0, TOLERANCE)
-                                          + db.EqualDeviceParameters(classes[RESISTOR].parameter_id("L"), 0.0, TOLERANCE))
     classes[CAPACITOR] = db.DeviceClassCapacitor()
-    classes[CAPACITOR].equal_parameters = db.EqualDeviceParameters(classes[CAPACITOR].parameter_id("A"), 0.0, TOLERANCE)
     for kind, device_class in classes.items():
+        ignored = None
+        for definition in device_class.parameter_definitions():
+            rule = db.EqualDeviceParameters.ignore(definition.id())
+            ignored = rule if ignored is None else ignored + rule
+        device_class.equal_parameters = ignored
         device_class.name = kind
         netlist.add(device_class)
     return classes
 
 
-def sizes(kind, parameters):
-    """Comparison parameters of a device from its schematic values, in um."""
-    if kind in MOS:
-        return {"W": parameters.get("w", 0) * 1e6, "L": parameters.get("l", 0) * 1e6}
-    if kind == NPN:
-        return {"NE": parameters.get("nx", 1.0)}
-    if kind == RESISTOR:
-        return {"W": parameters.get("w", 0) * 1e6, "L": parameters.get("l", 0) * 1e6}
-    return {"A": parameters.get("w", 0) * parameters.get("l", 0) * 1e12}
+def wanted_size(instance):
+    """Sizes of a schematic device in um, um2 or emitters, rounded so that equal units sort by place."""
+    values = instance.parameters
+    if instance.model == NPN:
+        sizes = (values.get("nx", 1.0),)
+    elif instance.model == CAPACITOR:
+        sizes = (values.get("w", 0.0) * values.get("l", 0.0) * 1e12,)
+    else:
+        sizes = (values.get("w", 0.0) * 1e6, values.get("l", 0.0) * 1e6)
+    return tuple(round(size, 4) for size in sizes)
+
+
+def drawn_size(device):
+    """The same sizes of a device as the layout has them."""
+    values = device.parameters
+    if device.kind == NPN:
+        sizes = (values["NE"],)
+    elif device.kind == CAPACITOR:
+        sizes = (values["A"],)
+    else:
+        sizes = (values["W"], values["L"])
+    return tuple(round(size, 4) for size in sizes)
 
 
 def _build(name, ports, devices):
-    """A KLayout netlist of one circuit from (kind, {terminal: net key}, parameters) records."""
+    """A KLayout netlist of one circuit from (kind, {terminal: net key}) records."""
     import klayout.db as db
 
     netlist = db.Netlist()
@@ -153,19 +164,17 @@ def _build(name, ports, devices):
         pin = circuit.create_pin(str(port))
         circuit.connect_pin(pin, net(port))
     made = []
-    for kind, terminals, parameters in devices:
+    for kind, terminals in devices:
         device_class = classes[kind]
         device = circuit.create_device(device_class)
         for terminal, key in terminals.items():
             device.connect_terminal(device_class.terminal_id(terminal), net(key))
-        for parameter, value in parameters.items():
-            device.set_parameter(parameter, value)
         made.append(device)
     return netlist, circuit, nets, made
 
 
 def match(found, schematic):
-    """Give the extracted nets and devices the schematic's names, or fail on a difference."""
+    """Give the extracted nets and devices the schematic's names, or fail where one can't be named."""
     import klayout.db as db
 
     spelling = schematic.spelling()
@@ -175,8 +184,8 @@ def match(found, schematic):
             labelled.setdefault(label.net, set()).add(label.text.lower())
 
     # build both netlists with the same device classes
-    wanted = [(instance.model, dict(zip(TERMINALS[instance.model], (node.lower() for node in instance.nodes))),
-               sizes(instance.model, instance.parameters)) for instance in schematic.instances]
+    wanted = [(instance.model, dict(zip(TERMINALS[instance.model], (node.lower() for node in instance.nodes))))
+              for instance in schematic.instances]
     reference, reference_circuit, reference_nets, reference_devices = _build(
         schematic.name, [port.lower() for port in schematic.ports], wanted)
     ports = sorted({name for names in labelled.values() for name in names} & {port.lower() for port in schematic.ports})
@@ -184,8 +193,8 @@ def match(found, schematic):
     for net, names in labelled.items():
         for name in names & set(ports):
             port_net[name] = net
-    drawn = [(device.kind, {terminal: device.terminals[terminal].net for terminal in TERMINALS[device.kind]},
-              _drawn_sizes(device)) for device in found.devices]
+    drawn = [(device.kind, {terminal: device.terminals[terminal].net for terminal in TERMINALS[device.kind]})
+             for device in found.devices]
     layout, layout_circuit, layout_nets, layout_devices = _build(schematic.name, [], drawn)
     for name, net in port_net.items():
         pin = layout_circuit.create_pin(name)
@@ -223,14 +232,15 @@ def match(found, schematic):
             else:
                 problems.append(f"{device_name[second.id()]} of the schematic has no partner in the layout")
             continue
-        if device_pair.status() != db.NetlistCrossReference.Match:
-            drawn, wanted = (", ".join(f"{name}={device.parameter(name):.6g}" for name in _COMPARED[device.device_class().name])
-                             for device in (first, second))
-            problems.append(f"{device_name[second.id()]} is drawn with {drawn}, the schematic has {wanted}")
+        if device_pair.status() not in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
+            x, y = found.devices[layout_index[first.id()]].location
+            problems.append(f"{first.device_class().name} at ({x:.3f}, {y:.3f}) um of the layout can't be paired "
+                            f"with {device_name[second.id()]}")
+            continue
         found.devices[layout_index[first.id()]].name = device_name[second.id()]
     if not same or problems:
         summary = "; ".join(problems[:6]) or "the comparer found a difference"
-        raise MatchError(f"the layout does not match {schematic.path}: {summary}")
+        raise MatchError(f"the layout's devices and nets can't be named after {schematic.path}: {summary}")
 
     # check that every label agrees with its schematic net
     for net, texts in labelled.items():
@@ -241,23 +251,21 @@ def match(found, schematic):
     return names
 
 
-_COMPARED = {**{kind: ("W", "L") for kind in MOS}, NPN: ("NE",), RESISTOR: ("W", "L"), CAPACITOR: ("A",)}
-
-
-def _drawn_sizes(device):
-    return {name: device.parameters[name] for name in _COMPARED[device.kind]}
-
-
 def _order_units(found, schematic):
-    """Name the devices that the schematic puts in parallel in the order of their places, bottom row first."""
-    order = {instance.name: number for number, instance in enumerate(schematic.instances)}
+    """Name the devices that the schematic puts in parallel by size, then in the order of their places, bottom row
+    first, so that a parallel device drawn at another size takes the name of the schematic's nearest in size."""
+    instances = {instance.name: (number, instance) for number, instance in enumerate(schematic.instances)}
     groups = {}
     for device in found.devices:
-        key = (device.kind, tuple(terminal.net for terminal in device.terminals.values()))
-        groups.setdefault(key, []).append(device)
+        nets = tuple(device.terminals[name].net for name in TERMINALS[device.kind])
+        if device.kind in MOS:
+            nets = (frozenset(device.nets("D", "S")), *device.nets("G", "B"))
+        groups.setdefault((device.kind, nets), []).append(device)
     for devices in groups.values():
         if len(devices) < 2:
             continue
-        names = sorted((device.name for device in devices), key=order.get)
-        for device, name in zip(sorted(devices, key=lambda device: (round(device.location[1], 3), device.location[0])), names):
+        names = sorted((device.name for device in devices),
+                       key=lambda name: (wanted_size(instances[name][1]), instances[name][0]))
+        drawn = sorted(devices, key=lambda device: (drawn_size(device), round(device.location[1], 3), device.location[0]))
+        for device, name in zip(drawn, names):
             device.name = name

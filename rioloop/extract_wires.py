@@ -45,6 +45,7 @@ class Wiring:
     terminal_nodes: dict = field(default_factory=dict)
     resistors: list = field(default_factory=list)
     capacitors: dict = field(default_factory=lambda: defaultdict(float))
+    parts: dict = field(default_factory=lambda: defaultdict(float))
     notes: list = field(default_factory=list)
 
 
@@ -71,6 +72,13 @@ class Shapes:
         for index in indexes:
             region.insert(self.polygons[index])
         return region
+
+    def owner(self, edge, indexes):
+        """The net of the polygon among indexes on whose outline an edge lies."""
+        for index in indexes:
+            if self.polygons[index].touches(edge):
+                return int(self.nets[index])
+        raise WireError(f"the edge {edge} lies on none of the polygons around it")
 
     def by_net(self, indexes):
         groups = defaultdict(list)
@@ -127,7 +135,8 @@ class Capacitance:
         return [(level, level) for level in WIRES[WIRES.index(name) + 1:]]
 
     def run(self, add):
-        """Call add(net, other net or None for the substrate, farads) for every part."""
+        """Call add(net, other net or None for the substrate, farads, part) for every part, where part is
+        (conductor, kind, level) and level is a conductor, the well or the substrate."""
         import klayout.db as db
 
         dbu = self.dbu
@@ -158,11 +167,11 @@ class Capacitance:
                     for other, indexes in shapes.by_net(near).items():
                         area = (rest & shapes.region(indexes)).area() * dbu * dbu
                         if area:
-                            add(net, other, area * plate)
+                            add(net, other, area * plate, (name, "plate", level))
                     rest = rest - shapes.region(near)
-                self._to_ground(add, net, rest, self.stack.plate(name), area=True)
+                self._to_ground(add, net, rest, self.stack.plate(name), (name, "plate"), area=True)
 
-                # share the fringe of the edges by what lies beside them
+                # share the fringe of the edges by what lies beside them and in sight of them
                 band = shape.sized(reach) - shape
                 band_area = band.area()
                 if not band_area:
@@ -171,7 +180,7 @@ class Capacitance:
                 neighbours = sources.near(band.bbox())
                 beside = self.levels[name].near(band.bbox())
                 if len(beside):
-                    band = band - self.levels[name].region(beside)
+                    band = unshadowed(shape, band, self.levels[name].region(beside) - shape, reach)
                 rest = band
                 for level, top in below:
                     if rest.is_empty():
@@ -184,9 +193,9 @@ class Capacitance:
                     for other, indexes in shapes.by_net(near).items():
                         area = (rest & shapes.region(indexes)).area()
                         if area:
-                            add(net, other, area * fringe)
+                            add(net, other, area * fringe, (name, "fringe down", level))
                     rest = rest - shapes.region(near)
-                self._to_ground(add, net, rest, self.stack.fringe_down(name) * perimeter / band_area)
+                self._to_ground(add, net, rest, self.stack.fringe_down(name) * perimeter / band_area, (name, "fringe down"))
                 upper = band
                 for level, _ in above:
                     if upper.is_empty():
@@ -199,20 +208,24 @@ class Capacitance:
                     for other, indexes in shapes.by_net(near).items():
                         area = (upper & shapes.region(indexes)).area()
                         if area:
-                            add(net, other, area * fringe)
+                            add(net, other, area * fringe, (name, "fringe up", level))
                     upper = upper - shapes.region(near)
 
-                # couple the facing edges of other nets on the same layer, each pair once
-                for other, indexes in sources.by_net(neighbours).items():
-                    if other <= net:
-                        continue
-                    pairs = shape.separation_check(sources.region(indexes), reach, False, db.Metrics.Projection)
-                    farads = sum(self.stack.sidewall(name, pair.distance() * dbu) * pair.first.length() * dbu
-                                 for pair in pairs.each() if pair.distance() > 0)
-                    if farads:
-                        add(net, other, farads)
+                # couple the facing edges of other nets on the same layer, each pair once, where no wire lies between
+                facing = [other for other in neighbours if other != index]
+                if not any(int(sources.nets[other]) > net for other in facing):
+                    continue
+                pairs = shape.separation_check(sources.region(facing), reach, False, db.Metrics.Projection,
+                                               None, None, None, True)
+                coupled = defaultdict(float)
+                for pair in pairs.each():
+                    other = sources.owner(pair.second, facing)
+                    if other > net and pair.distance() > 0:
+                        coupled[other] += self.stack.sidewall(name, pair.distance() * dbu) * pair.first.length() * dbu
+                for other, farads in coupled.items():
+                    add(net, other, farads, (name, "sidewall", name))
 
-    def _to_ground(self, add, net, rest, per_unit, area=False):
+    def _to_ground(self, add, net, rest, per_unit, part, area=False):
         """The part over the wells goes to each well's net, the rest to the substrate."""
         if rest.is_empty():
             return
@@ -222,11 +235,28 @@ class Capacitance:
         for other, indexes in wells.by_net(near).items():
             covered = (rest & wells.region(indexes)).area()
             if covered:
-                add(net, other, covered * scale * per_unit)
+                add(net, other, covered * scale * per_unit, (*part, "well"))
         if len(near):
             rest = rest - wells.region(near)
         if not rest.is_empty():
-            add(net, None, rest.area() * scale * per_unit)
+            add(net, None, rest.area() * scale * per_unit, (*part, "substrate"))
+
+
+def unshadowed(shape, band, others, reach):
+    """The part of a band around a shape that a straight line out of the shape reaches without crossing another
+    polygon of its layer, because such a polygon takes the fringe field that would reach beyond it."""
+    import klayout.db as db
+
+    obstacles = others & band
+    if obstacles.is_empty():
+        return band
+    hidden = obstacles.dup()
+    for dx, dy in ((reach, 0), (-reach, 0), (0, reach), (0, -reach)):
+        stroke = db.Edge(0, 0, dx, dy)
+        ahead = obstacles & (shape.minkowski_sum(stroke) - shape)
+        if not ahead.is_empty():
+            hidden += ahead.minkowski_sum(stroke)
+    return band - hidden
 
 
 def _ports(found, net, devices, labels):
@@ -487,11 +517,12 @@ def capacitance(stack, found, names, wiring, dbu):
     """
     substrate = found.substrate_net
 
-    def add(net, other, farads):
+    def add(net, other, farads, part):
         other = substrate if other is None else other
         if other is None or other == net or net not in names or other not in names:
             return
         wiring.capacitors[tuple(sorted((names[net], names[other])))] += farads
+        wiring.parts[(names[net], names[other], part)] += farads
 
     Capacitance(stack, found, sorted(names), dbu).run(add)
     return wiring
