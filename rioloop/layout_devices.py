@@ -1,10 +1,14 @@
 """Device blocks of the cell layout"""
 
+import math
+import os
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 
+from .extract_stack import KIT, StackError, kit_files, read_stack
 from .layout_draw import LAYERS, Box, Canvas, from_dbox, snap
 
 LIBRARY = "SG13_dev"
@@ -495,16 +499,75 @@ def capacitor_block(layout, device):
     return Block(device.short, cell, from_dbox(cell.dbbox()).union(island), [], ports, plate)
 
 
-# Emitter strap estimate: Metal3 ohms per square and ohms per via, typical and high corners of the kit's extraction
-WIRE_OHMS = {"typical": (0.088, 9.0), "high": (0.103, 20.0)}
+# Emitter strap estimate
 UNIT_VIA1 = 8
+MAGIC_EXTRACT = "libs.tech/magic/ihp-sg13g2-extract.tech"
+HIGH_VARIANT = "hrhc"
+MAGIC_NAMES = {"(allm3)/metal3": "sheet", "via1": "via1", "via2": "via2", "via3": "via3"}
 
 
-def emitter_straps(array, star, landing, corner="typical"):
+@dataclass(frozen=True)
+class Wiring:
+    sheet: float
+    via1: float
+    via2: float
+    via3: float
+
+
+def magic_wiring(path, variant):
+    """Wiring of one variant of Magic's extraction rules, which are given in milliohms per square and per cut."""
+    path = Path(path)
+    if not path.is_file():
+        raise StackError(f"Magic extraction rules {path} do not exist")
+
+    # read the lines of this variant and of every variant, up to the next variants line
+    values, inside = {}, False
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if words[0] in ("variants", "style", "end"):
+            inside = words[0] == "variants" and (words[1:] == ["*"] or f"({variant})" in "".join(words[1:]).split(","))
+            continue
+        if not inside or words[0] not in ("resist", "contact") or len(words) < 2 or words[1] not in MAGIC_NAMES:
+            continue
+        key = MAGIC_NAMES[words[1]]
+        if key in values:
+            raise StackError(f"{path} line {number}: {words[1]} is given twice in variant {variant}")
+        try:
+            values[key] = float(words[2]) / 1000
+        except (IndexError, ValueError):
+            raise StackError(f"{path} line {number} can't be parsed: {line.strip()[:80]}") from None
+        if not (math.isfinite(values[key]) and values[key] > 0):
+            raise StackError(f"{path} line {number}: {words[1]} has {words[2]}, which is no resistance")
+
+    missing = [name for name, key in MAGIC_NAMES.items() if key not in values]
+    if missing:
+        raise StackError(f"{path} gives no {', '.join(missing)} in variant {variant}")
+    return Wiring(**values)
+
+
+def kit_wiring(pdk_root=None):
+    """{corner: Wiring} of the straps in ohms per square of Metal3 and ohms per cut.
+
+    The typical corner is read from the kit's ITF, as the extraction reads it. The ITF holds the process targets
+    only, so the high corner is taken from the high-resistance variant of Magic's extraction rules, whose values
+    are the maxima of the process specification.
+    """
+    root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    itf, _ = kit_files(KIT, root)
+    stack = read_stack(itf)
+    typical = Wiring(stack.conductor("Metal3").sheet_resistance, stack.via("Metal1", "Metal2").resistance,
+                     stack.via("Metal2", "Metal3").resistance, stack.via("Metal3", "Metal4").resistance)
+    return {"typical": typical, "high": magic_wiring(Path(root) / KIT / MAGIC_EXTRACT, HIGH_VARIANT)}
+
+
+def emitter_straps(array, star, landing, corner="typical", pdk_root=None):
     """{role name: (ohms, ohms)} from the emitters of each role, all its units carrying equal current, to the star
     at height star on the spine, and the part of it that the other role does not share. landing is the number of
-    cuts onto the star's trunk. The wires beyond the star carry no loop current."""
-    sheet, via = WIRE_OHMS[corner]
+    Via3 cuts onto the star's trunk. The wires beyond the star carry no loop current."""
+    wiring = kit_wiring(pdk_root)[corner]
+    sheet = wiring.sheet
     pitch_x = UNIT_PITCH[0]
     places = [(row, column) for row in range(1, array.rows + 1) for column in range(1, array.columns + 1)]
     bar = {place: index for index, place in enumerate(places)}
@@ -522,7 +585,7 @@ def emitter_straps(array, star, landing, corner="typical"):
     middle = array.spine.cx
     for row, column in places:
         x, y, _ = array.centres[row, column]
-        join(unit[row, column], bar[row, column], via / UNIT_VIA1 + via / array.pad_vias)
+        join(unit[row, column], bar[row, column], wiring.via1 / UNIT_VIA1 + wiring.via2 / array.pad_vias)
         if column < array.columns:
             join(bar[row, column], bar[row, column + 1], sheet * pitch_x / (2 * EMITTER_BAR))
         if abs(x - middle) < pitch_x * 0.75:
@@ -532,7 +595,7 @@ def emitter_straps(array, star, landing, corner="typical"):
         rise = array.centres[row + 1, 1][1] - array.centres[row, 1][1]
         join(spine[row], spine[row + 1], sheet * rise / SPINE_WIDTH)
     drop = abs(array.centres[1, 1][1] - star)
-    conductance[spine[1], spine[1]] += 1 / (sheet * drop / SPINE_WIDTH + via / landing)
+    conductance[spine[1], spine[1]] += 1 / (sheet * drop / SPINE_WIDTH + wiring.via3 / landing)
 
     members = [[place for place in places if array.centres[place][2] == index] for index in range(len(array.roles))]
     straps = {}
