@@ -1,0 +1,355 @@
+Design review table
+===================
+
+This table records every fault found against the design of pwl_cell and what the project has done about it. The
+plan's review was held before the project began, and its findings and fixes are given in the design review that
+comes with the plan. That review was not redone here. For each finding the table names the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. A finding counts as covered only when
+the named test or run exists and passes.
+
+A figure marked "sign-off run" comes from ``signoff run signoff/pwl_cell.toml`` at commit ab72bb1 on the extracted
+netlist, whose verdict was SIGNOFF PASS (see the datasheet, section Figures over corners). Every other figure names
+its own run.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 8 20 18 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1 Off output breaks the VCE limit
+     - Without a cascode, VCE of the off HBT is 1.54 V at tt, 27 C, 1.98 V.
+     - binding row
+     - An sg13_hv_nmos cascode with its gate at VDD in each output (out_cascode).
+     - Rows vce_150_250 and vce_50_350 at every corner.
+     - Covered. Met at every corner on the extracted netlist, worst 1.304 V at ff, 125 C, 1.98 V (sign-off run).
+   * - 2 Rectifier knee too soft when hot
+     - With 400/8 um copies at full current, the off output is 1.11% of I_H at ff, 125 C, 1.98 V.
+     - binding row
+     - Copies at 1/K (K = 2) and rectifier copies of 200/2 um. The knee-side copies have no cascodes.
+     - Rows off_* and plateau_* at ff and 125 C, and the knee cases of tests/test_measure.py.
+     - Covered. At ff and 125 C the off output is at most 0.22% of I_H and the plateau at most 1.42% of I_H
+       (sign-off run).
+   * - 3 Probed inner nets not labelled
+     - Under a layout fault, a probe reaches only the nets labelled in the top cell.
+     - fault check
+     - rioloop/layout.py labels E12, E34, B1, B2, C1, C2, NA and NB on metal in the top cell.
+     - ``rioloop.labels`` in CI (``make layout-checks``), and the faults q2_area_150_250 and q2_area_50_350.
+     - Covered. All 8 pins and 8 probed nets are labelled, and signoff's faults check catches both Q2-area faults
+       (sign-off run).
+   * - 4 Monte Carlo statistic adds the systematic error
+     - Mean plus 3 sigma is held against 5% of S, so the systematic error adds to the spread.
+     - binding row
+     - The budget holds the systematic error plus 3 sigma, with 24 units a loop transistor.
+     - The eight mismatch rows, and the model's prediction against 200-sample runs (Model predictions against
+       ngspice, section Mismatch at tt, 200 samples, and the Mismatch report).
+     - Covered. The worst end of mean -/+ 3 sigma is 4.64% of S (i2 right, 150/250) in 40 samples (sign-off run).
+       The model's sigma lies within 18% of a 200-sample ngspice run on the schematic and within 9% of a
+       200-sample run on the extracted netlist.
+   * - 5 Slope sign of i1
+     - abs(slope / m - 1) reads 200% for an ideal falling ramp.
+     - binding row
+     - i1 is compared with -m and i2 with +m.
+     - tests/test_measure.py, in which ideal curves read zero and swapped outputs read 200%.
+     - Covered.
+   * - 6 E34 follows the resistor corner
+     - At the bcs resistor corner of ff, E34 falls to 0.27 V, which moves the breakpoints.
+     - binding row
+     - The breakpoint copies are cascoded, and E34 is held by the flipped follower.
+     - Corner-crossing study.
+     - Covered. No row is missed at any crossing on the extracted netlist. With bcs resistors the worst
+       breakpoint is 0.83% of S (ss MOS, 125 C, 1.98 V), and the worst of all crossings is 1.10% of S (ff MOS
+       with wcs resistors and HBTs, 125 C, 1.98 V), from the crossing study at commit ce02d13.
+   * - 7 Headroom and IX compliance
+     - With 400/8 um devices the IX pin sits at 0.06 V at ss, -40 C for 50/350.
+     - plan row
+     - Every mirror is sized from the 1.62 V stack.
+     - Rows compliance_ix_* at every corner.
+     - Covered. The lowest V(IX) is 0.470 V at ss, -40 C, 1.62 V for 50/350 (sign-off run).
+   * - 8 E34 holder cannot reach 60 degrees
+     - With the shunt gate alone the phase margin is about 6 degrees.
+     - plan row
+     - The follower runs at I_H/4, and a 70 x 70 um cap_cmim sits at the shunt gate.
+     - Rows e34_phase_margin and e34_start, and the hand formula of the two-pole loop (E34 holder loop, section
+       Hand formula).
+     - Covered. The phase margin is at least 65.5 degrees and start-up takes at most 0.21 us at every corner
+       (sign-off run).
+   * - 9 CI time and convergence at 125 C
+     - A sweep was reported to take 24 s, which was not reproduced.
+     - CI
+     - Benches step S/50, each point starts from the last, and a point may take 100 Newton steps.
+     - Bench run times, and the CI time that ``.ci/run`` prints.
+     - Covered. One DC run takes 1.0 to 3.3 s on the schematic and 3.7 to 14.3 s on the own extractor's netlist
+       (Extraction, section Against Magic). ``.ci/run`` on a clean clone took 645 s on 8 cores (commit ce02d13)
+       and 2,228 s on 2 cores (commit c99072c).
+   * - 10 Channel-length modulation spends the breakpoint budget
+     - Plain copies put the breakpoint at +2.85% of S at ff, 125 C, 1.98 V.
+     - binding row
+     - Low-voltage cascodes on the I_R and I_L mirrors, on the ix copy into NB, on the rectifier B mirror and on
+       the I_H diode.
+     - Rows breakpoint_* at 125 C and 1.98 V.
+     - Covered. The worst breakpoint is 0.94% of S at ff, 125 C, 1.98 V (sign-off run).
+   * - 11 Stretch rows out of reach
+     - The first cut takes 48,000 um2 of gate and reaches 2.0 MHz.
+     - stretch row
+     - 1/K copies and short cascodes.
+     - The stretch rows area and bandwidth, printed each run, and the Bandwidth report.
+     - Bandwidth met with 12.5 MHz at ff and 15.4 MHz at tt, within 19% of the dominant node's hand estimate.
+       Area missed with 67,567 um2 against 10,000 um2, and printed as a missed stretch row (sign-off run).
+   * - 12 Pending wildcard hides a regression
+     - A row ROW* hides a met item ROW/schematic.
+     - CI
+     - The locked list names ROW and ROW/schematic apart.
+     - signoff/pending, narrowed by signoff's own check.
+     - Covered.
+   * - Emitter wiring note
+     - Each ohm in the Q3 and Q4 emitter paths moves the slope by about 0.46% at -40 C for 50/350.
+     - binding row
+     - Wide row bars, a 10 um spine and a 6 um star trunk. The base wiring of Q3 and Q4 runs apart from their
+       collector current.
+     - Emitter-path resistance of the loop transistors, and the row extracted_slope on the own extractor's netlist,
+       which carries every wire resistance.
+     - Covered. Each emitter path has 0.399 ohm at typical and 0.586 ohm at high wire resistance (``make layout``
+       at commit ab72bb1). The extracted slope lies within 0.017% of the schematic's (sign-off run).
+
+Cases of the second review of the plan
+--------------------------------------
+
+A second review of the plan was filed as an issue. Its cases 1 and 2 are numbered 13 and 14 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 8 20 18 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 13 E34 follows I_H
+     - At I_H = 50 uA, E34 falls to about 0.15 V and the tail leaves saturation.
+     - binding row once I_H is programmed
+     - None yet. The I_H range is to be agreed with the current DAC of release 2, with a holder bias that does
+       not follow I_H.
+     - Row release2:bias_dac:ih_range in signoff/pending.
+     - Open and listed. At I_H = 50 uA the plateau reaches 2.65% (150/250) and 4.25% (50/350) of I_H at ff,
+       125 C, 1.98 V. At I_H = 150 uA it stays at 1.21% and 0.29% there and at 0.36% and 0.13% at ss, -40 C,
+       1.62 V, with every other DC figure within its limit. These come from the DC benches on the schematic of
+       commit ab72bb1, one run each.
+   * - 14 Crossings omit slow transistors with low resistors
+     - ss MOS with bcs resistors at 1.62 V, -40 and 125 C.
+     - binding row
+     - None, because every row holds there, though with little margin. At ss MOS, bcs resistors, 125 C and
+       1.62 V, E34 sits at 0.278 V, so the tail copy works on its knee. Its VDS of 0.250 to 0.284 V lies around
+       its VDS,sat of 0.262 V, and its current moves from 98.68 to 100.17 uA as E12 moves by 33 mV across the
+       sweep. Release 2 must keep this window (finding R2-3).
+     - Corner-crossing study, cases ss_res_low and ss_res_hbt_low, and the tail probe run of case 14 below.
+     - Held. No row is missed (crossing study at commit ce02d13). The plateau of 150/250 reaches 1.57% of I_H,
+       0.43% of I_H inside its 2% row (tail probe run at commit 2be0e3d).
+
+The tail probe run of case 14 simulated the bench dc_150_250 on the extracted netlist (build/pex/pwl_cell.spice)
+built by ``make netlist benches layout extract`` at commit 2be0e3d. It ran at ss MOS, bcs resistors and capacitors,
+wcs HBTs, 125 C and 1.62 V, the crossing study's case ss_res_low. The deck was rendered by ``rioloop.decks.dc_run``
+and run by ``rioloop.ngspice``, with a 0 V source in the drain of the tail copy (xih_tail) to meter its current
+and with its saturation voltage read from the model (vdss). Two more runs moved the tail's drain 30 mV above and
+30 mV below E12. A last run swept the tail copy alone at the same corner, with its gate-source voltage of 0.8209 V
+from the cell. The scripts are studies/tail_knee.py and studies/tail_alone.py, which you run from the repository's
+root with the project's interpreter after ``make netlist benches layout extract``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure of the tail probe run
+     - Value
+   * - E34 over the sweep
+     - 0.2775 to 0.2784 V
+   * - E12 over the sweep
+     - 0.2528 to 0.2862 V (33.4 mV)
+   * - Tail current over the sweep
+     - 98.68 to 100.17 uA
+   * - VDS of the tail over the sweep
+     - 0.2504 to 0.2837 V
+   * - VDS,sat of the tail
+     - 0.2623 V
+   * - Tail current at ix = 200 uA, drain at E12 + 30 mV, E12 and E12 - 30 mV
+     - 100.03, 98.68 and 96.59 uA
+   * - dI/dVDS of the tail alone at VDS = 0.25 V and at 0.6 V
+     - 57 and 5.7 uA/V
+   * - Plateau of 150/250 (worst at i2, ix = 260 uA, 98.43 uA)
+     - 1.568% of I_H
+   * - Slope, breakpoint and off output of 150/250
+     - 2.553%, 0.763% of S and 0.047% of I_H
+
+Findings of the release 2 review
+--------------------------------
+
+The release 2 sections of the plan were reviewed once, before any of release 2 was built, and the findings join
+this table as R2-1 to R2-5. No part of release 2 exists in the project yet, so none of these is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 8 20 18 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Will be covered by
+     - Status
+   * - R2-1 Subtraction mirror spends the floor
+     - On the right floor the copy's source-drain voltage is 0.28 V against 0.58 V on its diode (ff, 125 C,
+       1.98 V). A plain 400/1 um mirror with ideal 100 uA cores puts 1.05% of I_H1 on the floor, past the 1% row
+       on its own.
+     - binding row
+     - The mirror spends at most 0.3% of I_H1. The input side follows the copy, held at V(Y) by an amplifier
+       (0.21% at ff in the plan's study), because a cascode on the copy has no room at the floor. The model states
+       the floor as the mirror part plus the difference between the two cores, each with its sign.
+     - Row floor of pwl_pair at every corner and point, and a run of the mirror alone with ideal cores at tt, ss
+       and ff.
+     - Not built yet.
+   * - R2-2 A negative floor reads zero
+     - Where y22 exceeds y21, Y rises to VDD and the bench reads zero, so a floor error of that sign passes unseen.
+     - binding row
+     - The bench sinks a fixed 5 uA from Y beside the load and subtracts it.
+     - A measure test in which a floor of either sign just past 1% fails.
+     - Not built yet.
+   * - R2-3 The E34 window closes at the ends of the I_H range
+     - At E34 = 0.27 V and I_H = 150 uA the slope error is 5.56%, the breakpoint 3.04% of S and the plateau 3.53%
+       at ff, 125 C, 1.98 V. The resistor that holds ff gives 0.31 V with ss MOS and bcs resistors at 125 C,
+       1.62 V, where the plateau reads 2.14%.
+     - binding row
+     - The sizing derives the E34 window at every corner from the tail copy at I_H = 150 uA and 125 C and from
+       the stack at 1.62 V and -40 C. It picks IB and an E34 generator whose spread fits inside that window, and
+       both resistor corners are crossed with both MOS corners at 125 C and 1.62 V.
+     - Rows of dc_ih50_150_250 and dc_ih150_150_250 at every corner, and the model's window against ngspice at the
+       crossings.
+     - Not built yet.
+   * - R2-4 Sign-off time of the new cell benches
+     - The three new cell benches hold 151, 151 and 326 points, so 27 runs solve 16,956 points, about 1,450 CPU
+       seconds at 0.086 s a point (hand calculation). The benches of three blocks then take about 39 of the 50
+       minutes on two cores.
+     - CI
+     - The budget is kept in points. Points are cut where no figure reads them and the E34 loop bench is made four
+       times cheaper, but no corner, sample or row is cut.
+     - Points and CPU seconds of every bench in Bench run times, and the wall time of ``.ci/run`` on two cores.
+     - Not built yet.
+   * - R2-5 DAC output errors add up on a narrow span
+     - At 250/300 uA, IR at +0.5% and IL at -0.5% widen the span by 2.75 uA, which is a slope error of 5.5% before
+       the cell adds its own (hand calculation).
+     - binding row
+     - IL and IR share their reference and unit type. The new rows span_error (1% of the programmed span) and
+       mismatch_span (2%, mean plus 3 sigma over 40 samples) hold the codes of the cell's four programmings.
+     - Rows span_error and mismatch_span of bias_dac, and a run of the DAC programming the cell at 250/300 uA.
+     - Not built yet.
+
+Findings of the review of the signed-off cell
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 8 20 18 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 15 Mutations of own checks pass the tests
+     - Nine own checks had mutations that no test caught.
+
+       - rioloop.measure with the B1 - E34 term dropped, or with B2 - E34 read as B2 - E12
+       - rioloop.centroid with the grid tolerance doubled, or with holes ignored
+       - rioloop.labels with the probe box widened to 3 um
+       - rioloop.loop with the worst margin taken by max
+       - rioloop.mismatch with the sigma tolerance reversed
+       - rioloop.veriloga with i1 and i2 swapped, or with the limit raised from 1% to 2%
+       - rioloop.pex with abs dropped
+       - rioloop.sizing with the least margin taken in the wrong sense
+       - rioloop.bandwidth, which had no case just inside the low side
+     - own check
+     - A test case for each mutation, which the mutated check fails.
+     - New tests in tests/test_measure.py, test_centroid.py, test_labels.py, test_loop.py, test_mismatch.py,
+       test_veriloga.py, test_pex.py, test_sizing.py and test_bandwidth.py.
+     - Fixed in this change.
+   * - 16 Extractor repeats the size comparison of LVS
+     - The extractor compared device sizes with the schematic within 1%, which repeats signoff's LVS.
+     - own check
+     - The extracted netlist carries the sizes as drawn, and the extractor compares no sizes.
+     - tests/test_extract.py
+     - Fixed in this change.
+   * - 17 Per-net capacitance differs from Magic
+     - The own extractor's capacitance against Magic's is 0.69 on IX, IR, IL and NT, 1.28 on E12 and E34, and
+       0.89 in total, so the total hides the spread between nets.
+     - own check
+     - On E12 and E34 the extractor spread an edge's fringe, and its sidewall coupling, across a neighbouring
+       wire of the same layer onto the wire beyond it. A wire now hides the part of the band behind it, and
+       sidewall coupling is counted only between facing edges. E12 and E34 read 1.08 of Magic's figure after
+       the fix, and the total 0.74. The mirror nets (IX, IR, IL, NT, VDD) read 0.60 to 0.66 of Magic's, most
+       likely because the sidewall term between neighbours is a parallel plate with no fringe.
+     - The shielding test of tests/test_extract.py (three Metal1 wires against a hand calculation), and the
+       per-net table of the extraction note (Extraction, section Capacitance per net), made by
+       ``python -m rioloop.net_capacitance``.
+     - Fixed on E12 and E34. Open on the mirror nets, whose capacitance the own netlist may understate by up to
+       40% against Magic's. Signoff's pex item, which requires half of Magic's total, passes.
+   * - 18 Emitter-resistance note and strap estimate
+     - Emitter-path resistance of the loop transistors gave Magic's values wrongly, and the strap estimate used
+       typed-in wire values.
+     - document
+     - The values are read from the kit's ITF.
+     - The strap test (tests/test_straps.py).
+     - Fixed in this change.
+   * - 19 Layout note gives two NMOS rows
+     - The layout note gave two NMOS rows where the GDS has three.
+     - document
+     - The note is corrected.
+     - None, a correction of the note.
+     - Fixed in this change.
+   * - 20 Wrong reason for case 14
+     - The reason given for case 14 was that the tail keeps its headroom there, while the tail copy works on its
+       knee at ss MOS, bcs resistors, 125 C and 1.62 V.
+     - document
+     - The reason is replaced by the measured one (case 14).
+     - The tail probe run of case 14.
+     - Fixed in this change.
+   * - 21 Removed guard ring is no fault of signoff
+     - The removed guard ring was only a pytest test, while the specification names it as a fault.
+     - fault check
+     - The fault no_guard_ring_e34 of signoff/pwl_cell.toml removes the whole ptap ring around one HBT array,
+       and the own layout check (``rioloop.centroid``) catches it through the fault's command and says keys. The
+       one-bar patch stays as a test of that check.
+     - Signoff's faults check.
+     - Fixed in this change.
+   * - 22 A NaN slope read as zero in the pex bench
+     - ``rioloop.pex`` took the worst slope delta with max, which drops a NaN, so a run with no finite slope
+       ratio read 0%.
+     - own check
+     - A slope ratio that is not finite stops the bench with an error.
+     - tests/test_pex.py, test_nan_slope_fails.
+     - Fixed in this change.
+   * - 23 A unit a few nm off its place emptied the array grid
+     - ``rioloop.centroid`` took the smallest step between unit positions as the pitch, so a unit 2 to 4 nm off
+       its place, inside the grid tolerance, shortened the pitch and reported up to 8 empty places in a full
+       array.
+     - own check
+     - The pitch is measured between columns and rows of positions that lie within 1 um of each other, and a
+       unit off its place reads as one hole.
+     - tests/test_centroid.py, test_centroid_error_at_the_grid_limit and
+       test_unit_just_off_its_place_reads_as_one_hole.
+     - Fixed in this change.
+   * - 24 Verilog-A comparison accepted shifted or NaN sweeps
+     - ``rioloop.veriloga`` checked only the shapes of the two sweeps, so sweeps at other ix points, or with a
+       NaN, were compared without an error.
+     - own check
+     - The ix columns must agree within a thousandth of a step, and every value must be finite.
+     - tests/test_veriloga.py, test_sweeps_at_other_ix_points_fail and test_nan_in_a_sweep_fails.
+     - Fixed in this change.
