@@ -192,8 +192,9 @@ root with the project's interpreter after ``make netlist benches layout extract`
 Findings of the release 2 review
 --------------------------------
 
-The release 2 sections of the plan were reviewed once, before any of release 2 was built, and the findings join
-this table as R2-1 to R2-5. No part of release 2 exists in the project yet, so none of these is covered.
+The design review that comes with the plan also covers its release 2 sections, read before any of release 2 was
+built. Its findings join this table as R2-1 to R2-5, and this project did not redo that part either. No part of
+release 2 exists in the project yet, so none of these is covered.
 
 .. list-table::
    :header-rows: 1
