@@ -213,19 +213,22 @@ def test_via_chain(tmp_path):
 
 # devices and names
 
-def mos_pair(path):
-    """Two hv NMOS fingers of 2 x 0.5 um that share their drain, with a substrate tie, labelled D G S B."""
-    boxes = [("Activ.drawing", (0, 0, 3, 2)), ("ThickGateOx.drawing", (-0.5, -1, 3.5, 3.5)),
-             ("GatPoly.drawing", (0.8, -0.5, 1.3, 3)), ("GatPoly.drawing", (1.7, -0.5, 2.2, 3)),
-             ("GatPoly.drawing", (0.8, 2.5, 2.2, 3)),
+def mos_pair(path, second_length=0.5):
+    """Two hv NMOS fingers of 2 um width that share their drain, the first 0.5 um long and the second second_length,
+    with a substrate tie, labelled D G S B. Fingers of two lengths are two devices on the same nets."""
+    d = second_length - 0.5
+    boxes = [("Activ.drawing", (0, 0, 3 + d, 2)), ("ThickGateOx.drawing", (-0.5, -1, 3.5 + d, 3.5)),
+             ("GatPoly.drawing", (0.8, -0.5, 1.3, 3)), ("GatPoly.drawing", (1.7, -0.5, 2.2 + d, 3)),
+             ("GatPoly.drawing", (0.8, 2.5, 2.2 + d, 3)),
              ("Cont.drawing", (0.3, 0.9, 0.46, 1.06)), ("Cont.drawing", (1.42, 0.9, 1.58, 1.06)),
-             ("Cont.drawing", (2.52, 0.9, 2.68, 1.06)), ("Cont.drawing", (0.9, 2.67, 1.06, 2.83)),
-             ("Metal1.drawing", (0.2, -1.5, 0.56, 1.16)), ("Metal1.drawing", (2.42, -1.5, 2.78, 1.16)),
-             ("Metal1.drawing", (0.2, -1.5, 2.78, -1.2)), ("Metal1.drawing", (1.32, 0.8, 1.68, 3.5)),
+             ("Cont.drawing", (2.52 + d, 0.9, 2.68 + d, 1.06)), ("Cont.drawing", (0.9, 2.67, 1.06, 2.83)),
+             ("Metal1.drawing", (0.2, -1.5, 0.56, 1.16)), ("Metal1.drawing", (2.42 + d, -1.5, 2.78 + d, 1.16)),
+             ("Metal1.drawing", (0.2, -1.5, 2.78 + d, -1.2)), ("Metal1.drawing", (1.32, 0.8, 1.68, 3.5)),
              ("Metal1.drawing", (-1, 2.6, 1.11, 2.9)),
-             ("Activ.drawing", (4, 0, 5, 1)), ("pSD.drawing", (3.9, -0.1, 5.1, 1.1)),
-             ("Cont.drawing", (4.42, 0.42, 4.58, 0.58)), ("Metal1.drawing", (4.3, 0.3, 4.7, 0.7))]
-    labels = [("Metal1", "D", 1.5, 3.3), ("Metal1", "G", -0.8, 2.75), ("Metal1", "S", 1.5, -1.35), ("Metal1", "B", 4.5, 0.5)]
+             ("Activ.drawing", (4 + d, 0, 5 + d, 1)), ("pSD.drawing", (3.9 + d, -0.1, 5.1 + d, 1.1)),
+             ("Cont.drawing", (4.42 + d, 0.42, 4.58 + d, 0.58)), ("Metal1.drawing", (4.3 + d, 0.3, 4.7 + d, 0.7))]
+    labels = [("Metal1", "D", 1.5, 3.3), ("Metal1", "G", -0.8, 2.75), ("Metal1", "S", 1.5, -1.35),
+              ("Metal1", "B", 4.5 + d, 0.5)]
     return draw(path, boxes, labels, top="pair")
 
 
@@ -253,29 +256,13 @@ def test_mos_drawn_at_another_size_is_written_as_drawn(tmp_path):
     assert line.split()[5:] == ["sg13_hv_nmos", "w=4u", "l=0.5u", "ng=2"]
 
 
-def mos_parallel(path):
-    """An hv NMOS of 2 x 0.5 um and one of 2 x 1 um beside it, on the same nets D G S B."""
-    boxes = [("Activ.drawing", (0, 0, 3.5, 2)), ("ThickGateOx.drawing", (-0.5, -1, 4, 3.5)),
-             ("GatPoly.drawing", (0.8, -0.5, 1.3, 3)), ("GatPoly.drawing", (1.7, -0.5, 2.7, 3)),
-             ("GatPoly.drawing", (0.8, 2.5, 2.7, 3)),
-             ("Cont.drawing", (0.3, 0.9, 0.46, 1.06)), ("Cont.drawing", (1.42, 0.9, 1.58, 1.06)),
-             ("Cont.drawing", (3.02, 0.9, 3.18, 1.06)), ("Cont.drawing", (0.9, 2.67, 1.06, 2.83)),
-             ("Metal1.drawing", (0.2, -1.5, 0.56, 1.16)), ("Metal1.drawing", (2.92, -1.5, 3.28, 1.16)),
-             ("Metal1.drawing", (0.2, -1.5, 3.28, -1.2)), ("Metal1.drawing", (1.32, 0.8, 1.68, 3.5)),
-             ("Metal1.drawing", (-1, 2.6, 1.11, 2.9)),
-             ("Activ.drawing", (4.5, 0, 5.5, 1)), ("pSD.drawing", (4.4, -0.1, 5.6, 1.1)),
-             ("Cont.drawing", (4.92, 0.42, 5.08, 0.58)), ("Metal1.drawing", (4.8, 0.3, 5.2, 0.7))]
-    labels = [("Metal1", "D", 1.5, 3.3), ("Metal1", "G", -0.8, 2.75), ("Metal1", "S", 1.5, -1.35), ("Metal1", "B", 5, 0.5)]
-    return draw(path, boxes, labels, top="pair")
-
-
 @pytest.mark.parametrize("first,second", [("xshort", "xlong"), ("xlong", "xshort")])
 def test_parallel_devices_are_named_by_their_sizes(tmp_path, first, second):
     sizes = {"xshort": "w=2u l=0.5u", "xlong": "w=2u l=1u"}
     schematic = tmp_path / "pair.spice"
     schematic.write_text(f".subckt pair S D G B\n{first} D G S B sg13_hv_nmos {sizes[first]} ng=1\n"
                          f"{second} D G S B sg13_hv_nmos {sizes[second]} ng=1\n.ends pair\n")
-    code, output = run(tmp_path, mos_parallel(tmp_path / "pair.gds"), "--schematic", str(schematic))
+    code, output = run(tmp_path, mos_pair(tmp_path / "pair.gds", second_length=1.0), "--schematic", str(schematic))
     assert code == 0
     lines = {line.split()[0]: line.split()[5:] for line in output.read_text().splitlines() if line.startswith("x")}
     print(f"schematic order {first}, {second}: {lines}")
