@@ -45,23 +45,28 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+def statements(path):
+    """[(first line number, text)] of a SPICE file, with comments dropped and continued lines joined."""
+    found = []
+    for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+        line = line.split("$", 1)[0].rstrip() if " $" in line else line.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and found:
+            found[-1] = (found[-1][0], f"{found[-1][1]} {line.lstrip()[1:]}")
+        else:
+            found.append((number, line.strip()))
+    return found
+
+
 def read_schematic(path, name=None):
     """The first subcircuit of a SPICE file, or the one named, with its device instances."""
     path = Path(path)
     if not path.is_file():
         raise MatchError(f"schematic {path} does not exist")
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        line = line.split("$", 1)[0].rstrip() if " $" in line else line.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
     schematic = None
     models = {model.lower(): model for model in TERMINALS}
-    for line in lines:
+    for _, line in statements(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and schematic is None and (name is None or words[1].lower() == name.lower()):

@@ -5,7 +5,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from .extract_match import MatchError, spice_number
+from .extract_match import MatchError, spice_number, statements
 
 
 class CapacitanceError(ValueError):
@@ -24,20 +24,9 @@ def read_capacitors(path):
     if not path.is_file():
         raise CapacitanceError(f"netlist {path} does not exist")
 
-    # join continued lines
-    statements = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+") and statements:
-            statements[-1] = (statements[-1][0], f"{statements[-1][1]} {text[1:]}")
-        else:
-            statements.append((number, text))
-
     # read the capacitors
     capacitors = []
-    for number, text in statements:
+    for number, text in statements(path):
         words = text.split()
         if words[0][0] not in "cC":
             continue

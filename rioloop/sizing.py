@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, git_revision, decks, design as design_file, measure, ngspice
-from .model import PROGRAMMINGS, Sample, SHIFTS, tables_for
+from .model import PROGRAMMINGS, SHIFTS, tables_for
 
 LIMITS = ROOT / "signoff" / "pwl_cell.limits.toml"
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import ROOT, git_revision, decks, ngspice
+from . import ROOT, git_revision, decks, measure, ngspice
 from .decks import TEMPLATES
 from .model import PROGRAMMINGS, CellModel, tables_for
 
@@ -112,7 +112,7 @@ def sweep_difference(transistor, behavioural, corner, programming):
     """Largest difference of i1 and i2 between two sweeps of (ix, i1, i2) rows, % of I_H, and whether it misses."""
     transistor, behavioural = np.atleast_2d(transistor), np.atleast_2d(behavioural)
     if transistor.shape != behavioural.shape or transistor.shape[1] != 3 \
-            or not np.allclose(transistor[:, 0], behavioural[:, 0], rtol=0, atol=programming.step * 1e-3):
+            or not np.allclose(transistor[:, 0], behavioural[:, 0], rtol=0, atol=programming.step * measure.GRID_TOLERANCE):
         raise ModelError(f"the sweeps of {programming.name} at {corner} do not line up")
     if not (np.isfinite(transistor).all() and np.isfinite(behavioural).all()):
         raise ModelError(f"a sweep of {programming.name} at {corner} holds a value that is not finite")
