@@ -1,17 +1,22 @@
 # rioloop build and sign-off
+#
+# Every block of BLOCKS is built and signed off; adding a block is adding its name here. A block NAME has its
+# package rioloop/blocks/NAME (with its templates and its layout recipe layout.py), design/NAME.toml and
+# signoff/NAME.toml. Each step has a target for one block (netlist-NAME, layout-NAME, ...) and one for all.
+# The targets of one block are pattern rules, which make does not look up for a .PHONY target, so they are not listed there.
+
+BLOCKS := pwl_cell
 
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELL := pwl_cell
-NETLIST := build/netlist/$(CELL).spice
-GDS := build/layout/$(CELL).gds
-EXTRACTED := build/pex/$(CELL).spice
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv lock netlist benches layout layout-checks extract views signoff test clean
+STEPS := netlist benches layout layout-checks extract views signoff
+
+.PHONY: all venv lock test clean $(STEPS)
 
 all: benches extract
 
@@ -27,34 +32,37 @@ $(VENV)/.installed: pyproject.toml
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-netlist: venv
-	$(PY) -m rioloop netlist
+$(foreach step,$(STEPS),$(eval $(step): $(addprefix $(step)-,$(BLOCKS))))
 
-benches: netlist
-	$(PY) -m rioloop benches
+netlist-%: venv
+	$(PY) -m rioloop netlist --block $*
 
-layout: netlist
+benches-%: netlist-%
+	$(PY) -m rioloop benches --block $*
+
+layout-%: netlist-%
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rioloop/layout.py \
-		-rd netlist=$(NETLIST) -rd design=design/$(CELL).toml -rd output=$(GDS)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rioloop/blocks/$*/layout.py \
+		-rd netlist=build/netlist/$*.spice -rd design=design/$*.toml -rd output=build/layout/$*.gds
 
 # own checks of the built layout: common centroid, net labels, LU.b and wide-metal spacing
-layout-checks: layout
-	$(PY) -m rioloop.centroid $(GDS)
-	$(PY) -m rioloop.labels $(GDS)
-	$(PY) -m rioloop.rules $(GDS)
+layout-checks-%: layout-%
+	$(PY) -m rioloop.checks.centroid build/layout/$*.gds
+	$(PY) -m rioloop.checks.labels build/layout/$*.gds --block $*
+	$(PY) -m rioloop.checks.rules build/layout/$*.gds
 
 # wire R and C of the built layout, on the schematic's devices and names
-extract: layout
-	$(PY) -m rioloop.extract $(GDS) --schematic $(NETLIST) --output $(EXTRACTED)
+extract-%: layout-%
+	$(PY) -m rioloop.extract build/layout/$*.gds --schematic build/netlist/$*.spice --output build/pex/$*.spice
 
 # LEF abstract of the built layout, and the xschem testbench netlisted with the kit's xschemrc
-views: layout
-	$(PY) -m rioloop.views lef $(GDS) --output build/views/$(CELL).lef
-	$(PY) -m rioloop.views xschem views/$(CELL)_tb.sch --output build/views/$(CELL)_tb.spice --subckt $(NETLIST)
+views-%: layout-%
+	$(PY) -m rioloop.views --block $* lef build/layout/$*.gds --output build/views/$*.lef
+	$(PY) -m rioloop.views --block $* xschem views/$*_tb.sch --output build/views/$*_tb.spice \
+		--subckt build/netlist/$*.spice
 
-signoff: benches layout-checks extract views
-	signoff run signoff/$(CELL).toml
+signoff-%: benches-% layout-checks-% extract-% views-%
+	signoff run signoff/$*.toml
 
 test: venv
 	$(PY) -m pytest -v

@@ -40,8 +40,8 @@ Findings of the plan's review
    * - 3 Probed inner nets not labelled
      - Under a layout fault, a probe reaches only the nets labelled in the top cell.
      - fault check
-     - rioloop/layout.py labels E12, E34, B1, B2, C1, C2, NA and NB on metal in the top cell.
-     - ``rioloop.labels`` in CI (``make layout-checks``), and the faults q2_area_150_250 and q2_area_50_350.
+     - rioloop/blocks/pwl_cell/layout.py labels E12, E34, B1, B2, C1, C2, NA and NB on metal in the top cell.
+     - ``rioloop.checks.labels`` in CI (``make layout-checks``), and the faults q2_area_150_250 and q2_area_50_350.
      - Covered. All 8 pins and 8 probed nets are labelled, and signoff's faults check catches both Q2-area faults
        (sign-off run).
    * - 4 Monte Carlo statistic adds the systematic error
@@ -158,7 +158,7 @@ A second review of the plan was filed as an issue. Its cases 1 and 2 are numbere
 The tail probe run of case 14 simulated the bench dc_150_250 on the extracted netlist (build/pex/pwl_cell.spice)
 built by ``make netlist benches layout extract`` at commit 2be0e3d. It ran at ss MOS, bcs resistors and capacitors,
 wcs HBTs, 125 C and 1.62 V, the crossing study's case ss_res_low. The deck was rendered by ``rioloop.decks.dc_run``
-and run by ``rioloop.ngspice``, with a 0 V source in the drain of the tail copy (xih_tail) to meter its current
+and run by ``rioloop.sim.ngspice``, with a 0 V source in the drain of the tail copy (xih_tail) to meter its current
 and with its saturation voltage read from the model (vdss). Two more runs moved the tail's drain 30 mV above and
 30 mV below E12. A last run swept the tail copy alone at the same corner, with its gate-source voltage of 0.8209 V
 from the cell. The scripts are studies/tail_knee.py and studies/tail_alone.py, which you run from the repository's
@@ -268,15 +268,15 @@ Findings of the review of the signed-off cell
    * - 15 Mutations of own checks pass the tests
      - Nine own checks had mutations that no test caught.
 
-       - rioloop.measure with the B1 - E34 term dropped, or with B2 - E34 read as B2 - E12
-       - rioloop.centroid with the grid tolerance doubled, or with holes ignored
-       - rioloop.labels with the probe box widened to 3 um
-       - rioloop.loop with the worst margin taken by max
-       - rioloop.mismatch with the sigma tolerance reversed
-       - rioloop.veriloga with i1 and i2 swapped, or with the limit raised from 1% to 2%
-       - rioloop.pex with abs dropped
-       - rioloop.sizing with the least margin taken in the wrong sense
-       - rioloop.bandwidth, which had no case just inside the low side
+       - rioloop.blocks.pwl_cell.measure with the B1 - E34 term dropped, or with B2 - E34 read as B2 - E12
+       - rioloop.checks.centroid with the grid tolerance doubled, or with holes ignored
+       - rioloop.checks.labels with the probe box widened to 3 um
+       - rioloop.blocks.pwl_cell.loop with the worst margin taken by max
+       - rioloop.blocks.pwl_cell.mismatch with the sigma tolerance reversed
+       - rioloop.blocks.pwl_cell.veriloga with i1 and i2 swapped, or with the limit raised from 1% to 2%
+       - rioloop.blocks.pwl_cell.pex with abs dropped
+       - rioloop.blocks.pwl_cell.sizing with the least margin taken in the wrong sense
+       - rioloop.blocks.pwl_cell.bandwidth, which had no case just inside the low side
      - own check
      - A test case for each mutation, which the mutated check fails.
      - New tests in tests/test_measure.py, test_centroid.py, test_labels.py, test_loop.py, test_mismatch.py,
@@ -299,7 +299,7 @@ Findings of the review of the signed-off cell
        likely because the sidewall term between neighbours is a parallel plate with no fringe.
      - The shielding test of tests/test_extract.py (three Metal1 wires against a hand calculation), and the
        per-net table of the extraction note (Extraction, section Capacitance per net), made by
-       ``python -m rioloop.net_capacitance``.
+       ``python -m rioloop.extract.capacitance``.
      - Fixed on E12 and E34. Open on the mirror nets, whose capacitance the own netlist may understate by up to
        40% against Magic's. Signoff's pex item, which requires half of Magic's total, passes.
    * - 18 Emitter-resistance note and strap estimate
@@ -326,19 +326,19 @@ Findings of the review of the signed-off cell
      - The removed guard ring was only a pytest test, while the specification names it as a fault.
      - fault check
      - The fault no_guard_ring_e34 of signoff/pwl_cell.toml removes the whole ptap ring around one HBT array,
-       and the own layout check (``rioloop.centroid``) catches it through the fault's command and says keys. The
+       and the own layout check (``rioloop.checks.centroid``) catches it through the fault's command and says keys. The
        one-bar patch stays as a test of that check.
      - Signoff's faults check.
      - Fixed in this change.
    * - 22 A NaN slope read as zero in the pex bench
-     - ``rioloop.pex`` took the worst slope delta with max, which drops a NaN, so a run with no finite slope
+     - ``rioloop.blocks.pwl_cell.pex`` took the worst slope delta with max, which drops a NaN, so a run with no finite slope
        ratio read 0%.
      - own check
      - A slope ratio that is not finite stops the bench with an error.
      - tests/test_pex.py, test_nan_slope_fails.
      - Fixed in this change.
    * - 23 A unit a few nm off its place emptied the array grid
-     - ``rioloop.centroid`` took the smallest step between unit positions as the pitch, so a unit 2 to 4 nm off
+     - ``rioloop.checks.centroid`` took the smallest step between unit positions as the pitch, so a unit 2 to 4 nm off
        its place, inside the grid tolerance, shortened the pitch and reported up to 8 empty places in a full
        array.
      - own check
@@ -348,7 +348,7 @@ Findings of the review of the signed-off cell
        test_unit_just_off_its_place_reads_as_one_hole.
      - Fixed in this change.
    * - 24 Verilog-A comparison accepted shifted or NaN sweeps
-     - ``rioloop.veriloga`` checked only the shapes of the two sweeps, so sweeps at other ix points, or with a
+     - ``rioloop.blocks.pwl_cell.veriloga`` checked only the shapes of the two sweeps, so sweeps at other ix points, or with a
        NaN, were compared without an error.
      - own check
      - The ix columns must agree within a thousandth of a step, and every value must be finite.

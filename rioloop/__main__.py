@@ -1,3 +1,3 @@
-from .cli import main
+from rioloop.cli import main
 
 raise SystemExit(main())

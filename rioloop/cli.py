@@ -1,16 +1,22 @@
-"""rioloop command line"""
+"""rioloop command line: netlist, benches and worst for any block, the other commands for pwl_cell"""
 
 import argparse
+import importlib
 import sys
 
-from . import decks, design, ngspice
+from rioloop.blocks import BlockError, facts
+from rioloop.blocks.pwl_cell import LIMITS, design
+from rioloop.sim import ngspice
+from rioloop.sim.decks import BUILD
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rioloop")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("netlist", help="render the schematic netlist into build/netlist")
-    commands.add_parser("benches", help="render the testbenches into build/benches")
+    for name, text in (("netlist", "render a block's schematic netlist into build/netlist"),
+                       ("benches", "render a block's testbenches into build/benches")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--block", default="pwl_cell", help="the block, a package of rioloop.blocks")
     commands.add_parser("cases", help="print the table of the paper's two programmings")
     commands.add_parser("time", help="time one single-thread run of each DC bench at three corners")
     size = commands.add_parser("size", help="size the cell: a model proposal, then an Optuna search with ngspice")
@@ -40,21 +46,22 @@ def main(argv=None):
     spread.add_argument("--model-samples", type=int, default=200)
     worst = commands.add_parser("worst", help="print the worst value of each row at each corner of a signoff values.csv")
     worst.add_argument("values")
+    worst.add_argument("--block", default="pwl_cell", help="the block whose limits the values.csv holds")
     args = parser.parse_args(argv)
 
     try:
-        if args.command == "netlist":
-            decks.render_netlist()
-        elif args.command == "benches":
-            decks.render_benches()
+        if args.command in ("netlist", "benches"):
+            facts(args.block)
+            decks = importlib.import_module(f"rioloop.blocks.{args.block}.decks")
+            decks.render_netlist() if args.command == "netlist" else decks.render_benches()
         elif args.command == "cases":
-            from . import cases
+            from rioloop.blocks.pwl_cell import cases
             sys.stdout.write(cases.table())
         elif args.command == "time":
-            from . import timing
+            from rioloop.blocks.pwl_cell import timing
             sys.stdout.write(timing.report())
         elif args.command == "size":
-            from . import sizing
+            from rioloop.blocks.pwl_cell import sizing
             base = design.load()
             choice, _ = sizing.search(base, args.trials, args.seed, not args.blind, args.mismatch)
             print(f"size: best choice {choice}")
@@ -62,37 +69,37 @@ def main(argv=None):
                 sizing.write_design(sizing.apply(base, choice))
                 print(f"size: wrote {design.DESIGN}")
         elif args.command == "benchmark":
-            from . import sizing
+            from rioloop.blocks.pwl_cell import sizing
             sys.stdout.write(sizing.benchmark(design.load(), args.trials, args.seed))
         elif args.command == "predict":
-            from . import prediction
+            from rioloop.blocks.pwl_cell import prediction
             sys.stdout.write(prediction.table(design.load(), args.samples))
         elif args.command == "crossing":
-            from . import crossing
+            from rioloop.blocks.pwl_cell import crossing
             text, _ = crossing.study(design.load())
             sys.stdout.write(text)
         elif args.command == "loop-hand":
-            from . import loop
-            from .model import PROGRAMMINGS
-            corner = ngspice.corners()[args.corner].at(args.vdd, args.temp)
+            from rioloop.blocks.pwl_cell import loop
+            from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
+            corner = ngspice.corners(LIMITS)[args.corner].at(args.vdd, args.temp)
             for name, programming in PROGRAMMINGS.items():
                 for ix in (programming.sweep()[0], programming.stop):
-                    found = loop.hand_margin(design.load(), corner, programming, ix, decks.BUILD / "pex" / "pwl_cell.spice")
+                    found = loop.hand_margin(design.load(), corner, programming, ix, BUILD / "pex" / "pwl_cell.spice")
                     print(f"{name} ix={ix * 1e6:g}u at {corner.label()}: " + ", ".join(f"{key} {value:.4g}" for key, value in found.items()))
         elif args.command == "veriloga":
-            from . import veriloga
+            from rioloop.blocks.pwl_cell import veriloga
             sys.stdout.write(veriloga.report(design.load()))
         elif args.command == "datasheet":
-            from . import datasheet
-            from . import compliance
-            limits = ngspice.corners()
+            from rioloop.blocks.pwl_cell import datasheet
+            from rioloop.blocks.pwl_cell import compliance
+            limits = ngspice.corners(LIMITS)
             outputs = compliance.measure([limits[name] for name in ("tt", "ss", "ff")])
             sys.stdout.write(datasheet.document(args.revision, outputs=outputs))
         elif args.command == "bandwidth":
-            from . import bandwidth
+            from rioloop.blocks.pwl_cell import bandwidth
             sys.stdout.write(bandwidth.document(args.values, args.revision))
         elif args.command == "mismatch":
-            from . import mismatch
+            from rioloop.blocks.pwl_cell import mismatch
             runs = []
             for text in args.runs:
                 label, separator, path = text.rpartition("=")
@@ -101,9 +108,9 @@ def main(argv=None):
                 runs.append((label, path))
             sys.stdout.write(mismatch.document(runs, args.model_samples))
         elif args.command == "worst":
-            from . import report
-            sys.stdout.write(report.table(args.values))
-    except (design.DesignError, ngspice.SimulationError, ValueError) as error:
+            from rioloop.views import report
+            sys.stdout.write(report.table(args.values, facts(args.block).LIMITS))
+    except (design.DesignError, ngspice.SimulationError, BlockError, ValueError) as error:
         print(f"rioloop: {error}", file=sys.stderr)
         return 2
     return 0

@@ -2,8 +2,9 @@
 
 import numpy as np
 
-from rioloop import ROOT, ngspice
-from rioloop.ngspice import Corner, Run
+from rioloop import ROOT
+from rioloop.sim import ngspice
+from rioloop.sim.ngspice import Corner, Run
 
 GATE = 0.8209
 

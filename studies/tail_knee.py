@@ -5,10 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from rioloop import ROOT, decks, design as design_file, measure, ngspice
-from rioloop.crossing import EXTRACTED
-from rioloop.model import PROGRAMMINGS
-from rioloop.ngspice import Corner
+from rioloop import ROOT
+from rioloop.blocks.pwl_cell import decks, design as design_file, measure
+from rioloop.blocks.pwl_cell.crossing import EXTRACTED
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
+from rioloop.sim import ngspice
+from rioloop.sim.ngspice import Corner
 
 TAIL = "xih_tail E12__49 "
 DEVICE = "@n.xdut.xih_tail.nsg13_hv_nmos"

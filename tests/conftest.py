@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from rioloop import ROOT
-from rioloop.measure import COLUMNS
-from rioloop.model import PROGRAMMINGS, ideal
+from rioloop.blocks.pwl_cell.measure import COLUMNS
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, ideal
 
 CASES = Path(__file__).parent / "cases"
 

@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from rioloop import bandwidth
-from rioloop.bandwidth import BandwidthError
+from rioloop.blocks.pwl_cell import bandwidth
+from rioloop.blocks.pwl_cell.bandwidth import BandwidthError
 
 # a pole of 10 MHz: tau = 1 / (2 pi 10 MHz) = 15.915 ns
 TAU_10MHZ = 1 / (2 * math.pi * 10e6)

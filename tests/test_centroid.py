@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from rioloop import centroid
-from rioloop.centroid import ArrayResult, LayoutError, check, worst
+from rioloop.checks import centroid
+from rioloop.checks.centroid import ArrayResult, LayoutError, check, worst
 
 PITCH = 8.0
 
@@ -187,7 +187,8 @@ def test_layout_built_without_a_guard_ring_bar_fails(tmp_path):
     import shutil
     import subprocess
 
-    from rioloop import ROOT, decks
+    from rioloop import ROOT
+    from rioloop.blocks.pwl_cell import decks
 
     tree = tmp_path / "tree"
     shutil.copytree(ROOT / "rioloop", tree / "rioloop", ignore=shutil.ignore_patterns("__pycache__"))
@@ -197,7 +198,7 @@ def test_layout_built_without_a_guard_ring_bar_fails(tmp_path):
     netlist = decks.render_netlist(build=tmp_path / "build")
     gds = tmp_path / "pwl_cell.gds"
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-    built = subprocess.run(["klayout", "-zz", "-r", str(tree / "rioloop" / "layout.py"), "-rd", f"netlist={netlist}",
+    built = subprocess.run(["klayout", "-zz", "-r", str(tree / "rioloop" / "blocks" / "pwl_cell" / "layout.py"), "-rd", f"netlist={netlist}",
                             "-rd", f"design={ROOT / 'design' / 'pwl_cell.toml'}", "-rd", f"output={gds}"],
                            capture_output=True, text=True, env=os.environ | {"KLAYOUT_PATH": str(kit)})
     assert built.returncode == 0 and gds.is_file(), built.stdout + built.stderr

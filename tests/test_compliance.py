@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from rioloop import compliance
-from rioloop.compliance import ComplianceError
+from rioloop.blocks.pwl_cell import compliance
+from rioloop.blocks.pwl_cell.compliance import ComplianceError
 
 FULL = 100e-6
 

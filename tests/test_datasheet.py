@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from rioloop import datasheet
+from rioloop.blocks.pwl_cell import datasheet
 
 
 def test_missing_run_fails(tmp_path):

@@ -5,9 +5,9 @@ import re
 
 import pytest
 
-from rioloop import decks, design
-from rioloop.design import DesignError
-from rioloop.model import PROGRAMMINGS
+from rioloop.blocks.pwl_cell import decks, design
+from rioloop.blocks.pwl_cell.design import DesignError
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
 
 
 @pytest.fixture(scope="module")

@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from rioloop import extract, net_capacitance
-from rioloop.extract_stack import ITF, KIT, LAYER_TABLE, read_layer_table
+from rioloop.extract import capacitance as net_capacitance, extract
+from rioloop.layout.stack import ITF, KIT, LAYER_TABLE, read_layer_table
 
 CASES = Path(__file__).parent / "cases"
 PDK_ROOT = Path("/opt/pdk")

@@ -3,8 +3,11 @@
 import klayout.db as db
 import pytest
 
-from rioloop import labels
-from rioloop.labels import LabelError
+from rioloop.blocks import pwl_cell as cell
+from rioloop.checks import labels
+from rioloop.checks.labels import LabelError
+
+NAMES = cell.PINS + cell.PROBED
 
 
 def labelled(path, names, off_metal=(), text_only=(), beside=(), on_metal3=()):
@@ -29,52 +32,58 @@ def labelled(path, names, off_metal=(), text_only=(), beside=(), on_metal3=()):
 
 
 def test_every_net_labelled(tmp_path):
-    path = labelled(tmp_path / "good.gds", labels.PINS + labels.PROBED)
-    assert labels.check(path) == [] and labels.main([str(path)]) == 0
+    path = labelled(tmp_path / "good.gds", NAMES)
+    assert labels.check(path, NAMES) == [] and labels.main([str(path), "--block", "pwl_cell"]) == 0
 
 
 def test_missing_label(tmp_path):
-    path = labelled(tmp_path / "missing.gds", [name for name in labels.PINS + labels.PROBED if name != "E34"])
-    print(labels.check(path))
-    assert labels.check(path) == ["E34"] and labels.main([str(path)]) == 1
+    path = labelled(tmp_path / "missing.gds", [name for name in NAMES if name != "E34"])
+    print(labels.check(path, NAMES))
+    assert labels.check(path, NAMES) == ["E34"] and labels.main([str(path), "--block", "pwl_cell"]) == 1
 
 
 def test_label_off_metal(tmp_path):
-    path = labelled(tmp_path / "off.gds", labels.PINS + labels.PROBED, off_metal=("C2",))
-    assert labels.check(path) == ["C2"]
+    path = labelled(tmp_path / "off.gds", NAMES, off_metal=("C2",))
+    assert labels.check(path, NAMES) == ["C2"]
 
 
 def test_label_just_off_its_metal(tmp_path):
-    path = labelled(tmp_path / "beside.gds", labels.PINS + labels.PROBED, beside=("C2",))
+    path = labelled(tmp_path / "beside.gds", NAMES, beside=("C2",))
     print(labels.labels(path))
-    assert labels.check(path) == ["C2"] and labels.main([str(path)]) == 1
+    assert labels.check(path, NAMES) == ["C2"] and labels.main([str(path), "--block", "pwl_cell"]) == 1
 
 
 def test_label_on_the_wrong_metal(tmp_path):
-    path = labelled(tmp_path / "wrong.gds", labels.PINS + labels.PROBED, on_metal3=("B1",))
+    path = labelled(tmp_path / "wrong.gds", NAMES, on_metal3=("B1",))
     print(labels.labels(path))
-    assert labels.check(path) == ["B1"] and labels.main([str(path)]) == 1
+    assert labels.check(path, NAMES) == ["B1"] and labels.main([str(path), "--block", "pwl_cell"]) == 1
 
 
 def test_label_only_in_a_subcell(tmp_path):
-    names = [name for name in labels.PINS + labels.PROBED if name != "NB"]
+    names = [name for name in NAMES if name != "NB"]
     path = labelled(tmp_path / "sub.gds", names, text_only=("NB",))
-    assert labels.check(path) == ["NB"]
+    assert labels.check(path, NAMES) == ["NB"]
 
 
 def test_missing_and_garbled_layout(tmp_path):
     with pytest.raises(LabelError, match="does not exist"):
-        labels.check(tmp_path / "absent.gds")
+        labels.check(tmp_path / "absent.gds", NAMES)
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"garbled stream" * 8)
     with pytest.raises(LabelError, match="can't be read"):
-        labels.check(garbled)
-    assert labels.main([str(garbled)]) == 1
+        labels.check(garbled, NAMES)
+    assert labels.main([str(garbled), "--block", "pwl_cell"]) == 1
 
 
 def test_missing_top_cell(tmp_path, capsys):
-    path = labelled(tmp_path / "other.gds", labels.PINS + labels.PROBED)
+    path = labelled(tmp_path / "other.gds", NAMES)
     with pytest.raises(LabelError, match="no top cell nocell"):
-        labels.check(path, top="nocell")
-    assert labels.main([str(path), "--top", "nocell"]) == 1
+        labels.check(path, NAMES, top="nocell")
+    assert labels.main([str(path), "--block", "pwl_cell", "--top", "nocell"]) == 1
     print(capsys.readouterr().err)
+
+
+def test_unknown_block(tmp_path, capsys):
+    path = labelled(tmp_path / "good.gds", NAMES)
+    assert labels.main([str(path), "--block", "noblock"]) == 1
+    assert "there is no block noblock" in capsys.readouterr().err

@@ -6,8 +6,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from rioloop import loop
-from rioloop.loop import LoopError
+from rioloop.blocks.pwl_cell import loop
+from rioloop.blocks.pwl_cell.loop import LoopError
 
 G1, R1, C1, G2, R2, C2, CB = 1e-3, 100e3, 10e-12, 1e-3, 10e3, 1e-12, 0.5e-12
 

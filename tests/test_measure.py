@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from rioloop import measure
-from rioloop.measure import MeasureError, figures, read_sweep
-from rioloop.model import PROGRAMMINGS, ideal
+from rioloop.blocks.pwl_cell import measure
+from rioloop.blocks.pwl_cell.measure import MeasureError, figures, read_sweep
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, ideal
 
 from conftest import CASES, sweep_of, write_sweep
 

@@ -2,9 +2,10 @@
 
 import pytest
 
-from rioloop import mismatch
-from rioloop.mismatch import MismatchError
-from rioloop.model import PROGRAMMINGS, SHIFTS
+from rioloop.blocks.pwl_cell import mismatch
+from rioloop.blocks.pwl_cell.mismatch import MismatchError
+from rioloop.blocks.pwl_cell.model import SHIFTS
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
 
 HEADER = "row,where,value,unit,netlist\n"
 

@@ -3,8 +3,10 @@
 import numpy as np
 import pytest
 
-from rioloop import ROOT, cases
-from rioloop.model import PROGRAMMINGS, Programming, ProgrammingError, ideal, rectified, translinear
+from rioloop import ROOT
+from rioloop.blocks.pwl_cell import cases
+from rioloop.blocks.pwl_cell.model import translinear
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, Programming, ProgrammingError, ideal, rectified
 
 
 def test_paper_cases_by_hand():

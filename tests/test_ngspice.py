@@ -2,8 +2,9 @@
 
 import pytest
 
-from rioloop import ngspice
-from rioloop.ngspice import Corner, Run, SimulationError
+from rioloop.blocks.pwl_cell import LIMITS
+from rioloop.sim import ngspice
+from rioloop.sim.ngspice import Corner, Run, SimulationError
 
 TT = Corner("tt", "tt", 1.8, 27)
 
@@ -33,7 +34,7 @@ def test_broken_deck_is_a_failure(tmp_path):
 
 
 def test_corners_of_the_specification():
-    corners = ngspice.corners()
+    corners = ngspice.corners(LIMITS)
     print(sorted(corners))
     assert corners["ss"].vdd == 1.62 and corners["ff"].temp == 125 and corners["ff"].res == "bcs"
 

@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from rioloop import pex
-from rioloop.model import PROGRAMMINGS
+from rioloop.blocks.pwl_cell import pex
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
 
 from conftest import sweep_of
 

@@ -3,8 +3,8 @@
 import klayout.db as db
 import pytest
 
-from rioloop import rules
-from rioloop.rules import LAYERS, SPACING_RULES, Finding, LayoutError, check, worst
+from rioloop.checks import rules
+from rioloop.checks.rules import LAYERS, SPACING_RULES, Finding, LayoutError, check, worst
 
 GRID = 0.005
 RULES = {rule.name: rule for rule in SPACING_RULES}
@@ -230,7 +230,7 @@ def test_missing_and_garbled_layout(tmp_path, capsys):
 def test_missing_top_cell(tmp_path, capsys):
     path = draw(tmp_path / "other.gds", tie(0, 0), top="other_cell")
     with pytest.raises(LayoutError, match="no top cell pwl_cell"):
-        check(path)
+        check(path, top="pwl_cell")
     assert rules.main([str(path), "--top", "pwl_cell"]) == 1
     assert rules.main([str(path), "--top", "other_cell"]) == 0
     print(capsys.readouterr().err)

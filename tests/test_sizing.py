@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from rioloop import design, sizing
+from rioloop.blocks.pwl_cell import design, sizing
 
 
 @pytest.fixture(scope="module")

@@ -7,9 +7,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from rioloop.extract_stack import ITF, KIT, StackError, read_stack
-from rioloop.layout_devices import (HIGH_VARIANT, MAGIC_EXTRACT, SPINE_WIDTH, UNIT_PITCH, emitter_straps, kit_wiring,
+from rioloop.layout.devices import (HIGH_VARIANT, MAGIC_EXTRACT, SPINE_WIDTH, UNIT_PITCH, emitter_straps, kit_wiring,
                                     magic_wiring)
+from rioloop.layout.stack import ITF, KIT, StackError, read_stack
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PAD_VIAS = 12

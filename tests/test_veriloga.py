@@ -5,8 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from rioloop import veriloga
-from rioloop.model import PROGRAMMINGS, ideal
+from rioloop.blocks.pwl_cell import veriloga
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, ideal
 
 PARAMETERS = {"alpha": 0.99, "gain_a": 1.0, "gain_b": 1.0, "offset_r": 0.0, "offset_l": 0.0, "knee": 1e-7, "knee_power": 0.0, "early": 189.0,
               "base": 0.0, "base_power": 0.0}

@@ -6,8 +6,11 @@ import shutil
 import klayout.db as db
 import pytest
 
-from rioloop import ROOT, decks, views
-from rioloop.views import ViewError
+from rioloop import ROOT
+from rioloop.blocks import pwl_cell as cell
+from rioloop.blocks.pwl_cell import decks
+from rioloop.views import handover as views
+from rioloop.views.handover import ViewError
 
 METAL1, METAL2, METAL4 = (8, 0), (10, 0), (50, 0)
 TEXT4, PIN4 = (50, 25), (50, 2)
@@ -82,7 +85,7 @@ def test_planted_abstract(tmp_path):
     gds = planted(tmp_path / "planted.gds")
     lef = tmp_path / "planted.lef"
     print("writing the LEF of a planted layout with pins VDD and IX")
-    views.write_lef(gds, lef, pins=PLANTED_PINS)
+    views.write_lef(gds, lef, cell, pins=PLANTED_PINS)
     shapes, size, origin = parse_lef(lef)
     print(f"SIZE {size}, ORIGIN {origin}, shapes on {sorted(shapes)}")
 
@@ -109,8 +112,8 @@ def test_planted_abstract(tmp_path):
 def test_same_layout_same_bytes(tmp_path):
     gds = planted(tmp_path / "planted.gds")
     first, second = tmp_path / "first.lef", tmp_path / "second.lef"
-    views.write_lef(gds, first, pins=PLANTED_PINS)
-    views.write_lef(planted(tmp_path / "again.gds"), second, pins=PLANTED_PINS)
+    views.write_lef(gds, first, cell, pins=PLANTED_PINS)
+    views.write_lef(planted(tmp_path / "again.gds"), second, cell, pins=PLANTED_PINS)
     print(f"{first.stat().st_size} and {second.stat().st_size} bytes")
     assert first.read_bytes() == second.read_bytes()
 
@@ -118,16 +121,16 @@ def test_same_layout_same_bytes(tmp_path):
 def test_missing_pin_label(tmp_path):
     gds = planted(tmp_path / "no_ix.gds", labels=("VDD",))
     with pytest.raises(ViewError, match="pin IX has no label in pwl_cell") as error:
-        views.write_lef(gds, tmp_path / "out.lef", pins=PLANTED_PINS)
+        views.write_lef(gds, tmp_path / "out.lef", cell, pins=PLANTED_PINS)
     print(error.value)
-    assert views.main(["lef", str(gds), "--output", str(tmp_path / "cell.lef")]) == 1
+    assert views.main(["--block", "pwl_cell", "lef", str(gds), "--output", str(tmp_path / "cell.lef")]) == 1
     assert not (tmp_path / "cell.lef").exists()
 
 
 def test_label_off_its_metal(tmp_path):
     gds = planted(tmp_path / "off.gds", off_metal=("IX",))
     with pytest.raises(ViewError, match="label IX at .* is not on Metal4") as error:
-        views.write_lef(gds, tmp_path / "out.lef", pins=PLANTED_PINS)
+        views.write_lef(gds, tmp_path / "out.lef", cell, pins=PLANTED_PINS)
     print(error.value)
 
 
@@ -138,27 +141,27 @@ def test_pin_on_another_net(tmp_path):
     layout.cell("pwl_cell").shapes(layout.layer(*TEXT4)).insert(db.DText("E12", db.DTrans(db.DVector(30, 11))))
     layout.write(str(gds))
     with pytest.raises(ViewError, match="metal of pin VDD also carries the label E12") as error:
-        views.write_lef(gds, tmp_path / "out.lef", pins=PLANTED_PINS)
+        views.write_lef(gds, tmp_path / "out.lef", cell, pins=PLANTED_PINS)
     print(error.value)
 
 
 def test_missing_and_garbled_layout(tmp_path):
     with pytest.raises(ViewError, match="does not exist") as error:
-        views.write_lef(tmp_path / "none.gds", tmp_path / "out.lef")
+        views.write_lef(tmp_path / "none.gds", tmp_path / "out.lef", cell)
     print(error.value)
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
     with pytest.raises(ViewError, match="can't be read") as error:
-        views.write_lef(garbled, tmp_path / "out.lef")
+        views.write_lef(garbled, tmp_path / "out.lef", cell)
     print(error.value)
     other = tmp_path / "other.gds"
     layout = db.Layout()
     layout.create_cell("other").shapes(layout.layer(*METAL1)).insert(db.DBox(0, 0, 1, 1))
     layout.write(str(other))
     with pytest.raises(ViewError, match="has no top cell pwl_cell") as error:
-        views.write_lef(other, tmp_path / "out.lef")
+        views.write_lef(other, tmp_path / "out.lef", cell)
     print(error.value)
-    assert views.main(["lef", str(garbled), "--output", str(tmp_path / "out.lef")]) == 1
+    assert views.main(["--block", "pwl_cell", "lef", str(garbled), "--output", str(tmp_path / "out.lef")]) == 1
 
 
 def test_kit_layers():
@@ -169,11 +172,11 @@ def test_kit_layers():
 
 
 def test_symbol_pins():
-    pins = views.symbol_pins(views.SYMBOL)
+    pins = views.symbol_pins(cell.SYMBOL)
     print(pins)
     assert pins == [("VDD", "inout"), ("VSS", "inout"), ("IH", "in"), ("IL", "in"), ("IR", "in"), ("IX", "in"),
                     ("I1", "out"), ("I2", "out")]
-    views.check_symbol()
+    views.check_symbol(cell.SYMBOL, cell)
 
 
 def project_copy(tmp_path, monkeypatch):
@@ -193,10 +196,10 @@ def test_bench_netlist(tmp_path, monkeypatch):
     netlist = project / "build" / "netlist" / "pwl_cell.spice"
     output = project / "build" / "views" / "pwl_cell_tb.spice"
     print("netlisting the testbench with xschem and the kit's xschemrc")
-    views.netlist_bench(project / "views" / "pwl_cell_tb.sch", output, subckt=netlist)
+    views.netlist_bench(cell, project / "views" / "pwl_cell_tb.sch", output, subckt=netlist)
     text = output.read_text()
     print(text)
-    assert views.instances(output) == [("xdut", ["vdd", "GND", "ih", "il", "ir", "ix", "i1", "i2"])]
+    assert views.instances(output, cell.NAME) == [("xdut", ["vdd", "GND", "ih", "il", "ir", "ix", "i1", "i2"])]
     assert f".include {netlist}" in text
     for line in ("iih vdd ih 100u", "iil vdd il 150u", "iir vdd ir 250u", "iix ix GND 200u", "vdd vdd GND 1.8",
                  "vmeter1 load1 i1 0", "vmeter2 load2 i2 0"):
@@ -212,10 +215,10 @@ def test_bench_follows_the_cell_netlist(tmp_path, monkeypatch):
     netlist.write_text(netlist.read_text().replace(".subckt pwl_cell VDD VSS", ".subckt pwl_cell VSS VDD"))
     print("xschem orders the instance's nodes by the included .subckt, so a swapped cell netlist must fail")
     with pytest.raises(ViewError, match="xdut in .* has nodes GND vdd") as error:
-        views.netlist_bench(project / "views" / "pwl_cell_tb.sch", project / "build" / "views" / "tb.spice")
+        views.netlist_bench(cell, project / "views" / "pwl_cell_tb.sch", project / "build" / "views" / "tb.spice")
     print(error.value)
     with pytest.raises(ViewError, match="has ports VSS VDD") as error:
-        views.netlist_bench(project / "views" / "pwl_cell_tb.sch", project / "build" / "views" / "tb.spice",
+        views.netlist_bench(cell, project / "views" / "pwl_cell_tb.sch", project / "build" / "views" / "tb.spice",
                             subckt=netlist)
     print(error.value)
 
@@ -226,13 +229,13 @@ def test_bench_with_missing_symbol(tmp_path, monkeypatch):
     schematic.write_text(schematic.read_text().replace("sg13g2_pr/sg13_hv_pmos.sym", "sg13g2_pr/no_such_pmos.sym"))
     print("xschem exits 0 on a missing symbol; the command must not")
     with pytest.raises(ViewError, match="(?i)symbol not found") as error:
-        views.netlist_bench(schematic, project / "build" / "views" / "tb.spice")
+        views.netlist_bench(cell, schematic, project / "build" / "views" / "tb.spice")
     print(error.value)
-    assert views.main(["xschem", str(schematic), "--output", str(project / "build" / "views" / "tb.spice")]) == 1
+    assert views.main(["--block", "pwl_cell", "xschem", str(schematic), "--output", str(project / "build" / "views" / "tb.spice")]) == 1
 
 
 def test_bench_missing_schematic(tmp_path, monkeypatch):
     project = project_copy(tmp_path, monkeypatch)
     with pytest.raises(ViewError, match="does not exist") as error:
-        views.netlist_bench(project / "views" / "none.sch", project / "build" / "views" / "tb.spice")
+        views.netlist_bench(cell, project / "views" / "none.sch", project / "build" / "views" / "tb.spice")
     print(error.value)

@@ -1,0 +1,79 @@
+"""Programmings of the cell: the currents I_H, I_L and I_R, the sweep of ix and the ideal outputs"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class ProgrammingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Programming:
+    """Programming currents in amperes."""
+
+    name: str
+    ih: float
+    il: float
+    ir: float
+
+    def __post_init__(self):
+        for key in ("ih", "il", "ir"):
+            value = getattr(self, key)
+            if not isinstance(value, (int, float)) or not np.isfinite(value) or value < 0:
+                raise ProgrammingError(f"{self.name}: {key} must be a finite current of at least 0 A, not {value!r}")
+        if self.ih <= 0:
+            raise ProgrammingError(f"{self.name}: I_H must be above 0 A")
+        if self.il >= self.ir:
+            raise ProgrammingError(f"{self.name}: I_L ({self.il:g} A) must lie below I_R ({self.ir:g} A)")
+
+    @property
+    def span(self):
+        return self.ir - self.il
+
+    @property
+    def slope(self):
+        return self.ih / self.span
+
+    @property
+    def step(self):
+        return self.span / 50
+
+    @property
+    def stop(self):
+        return self.ir + self.span / 2
+
+    @property
+    def start(self):
+        # Anchor the grid at I_L - S/10, so that both knee points are sweep points.
+        left = self.il - self.span / 10
+        return max(0.0, round(left - np.floor(left / self.step + 1e-9) * self.step, 12))
+
+    def sweep(self):
+        count = int(np.floor((self.stop - self.start) / self.step + 1e-9)) + 1
+        return np.round(self.start + self.step * np.arange(count), 12)
+
+
+# The two cases of Fig. 5 of the Iasi paper
+PROGRAMMINGS = {
+    "150_250": Programming("150_250", 100e-6, 150e-6, 250e-6),
+    "50_350": Programming("50_350", 100e-6, 50e-6, 350e-6),
+}
+
+
+def ideal(ix, programming):
+    """Equations (11): outputs i1 (falling) and i2 (rising) of the ideal cell."""
+    ix = np.asarray(ix, dtype=float)
+    if np.any(~np.isfinite(ix)) or np.any(ix < 0):
+        raise ProgrammingError("ix must be finite and at least 0 A")
+    p = programming
+    i1 = np.clip(-p.slope * (ix - p.ir), 0.0, p.ih)
+    i2 = np.clip(p.slope * (ix - p.il), 0.0, p.ih)
+    return i1, i2
+
+
+def rectified(ix, programming, ratio=1):
+    """Equations (7): diode currents i3 and i4, scaled by 1/K."""
+    ix = np.asarray(ix, dtype=float)
+    return np.maximum(programming.ir - ix, 0.0) / ratio, np.maximum(ix - programming.il, 0.0) / ratio

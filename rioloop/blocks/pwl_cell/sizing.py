@@ -1,0 +1,392 @@
+"""Sizing search of the cell"""
+
+import copy
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from rioloop import ROOT, git_revision
+from rioloop.blocks.pwl_cell import LIMITS, decks, design as design_file, measure
+from rioloop.blocks.pwl_cell.model import SHIFTS, tables_for
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
+from rioloop.sim import ngspice
+
+
+# Discrete choices of the search, each with its values
+SPACE = {
+    "units": [16, 20, 24, 28, 32],
+    "ratio": [2, 3, 4],
+    "ix_length": [1.0, 2.0, 3.0, 4.0],
+    "ix_copy_fingers": [10, 15, 20, 30, 40, 60],
+    "breakpoint_length": [2.0, 3.0, 4.0],
+    "breakpoint_copy_fingers": [5, 10, 15, 20, 30, 40],
+    "rectifier_fingers": [10, 20, 30],
+    "rectifier_length": [1.0, 2.0, 3.0],
+    "matching": ["cascode", "plain"],
+    "output_cascode_gate": ["VDD", "VREF"],
+}
+
+
+class SizingError(ValueError):
+    pass
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def rows(limits=LIMITS):
+    """Binding rows of the DC benches, and the Monte Carlo rows apart."""
+    table = tomllib.loads(Path(limits).read_text())
+    found = [row for row in table["spec"] if not row.get("stretch") and row["figure"].startswith("dc_")]
+    return [row for row in found if "samples" not in row], [row for row in found if "samples" in row]
+
+
+def margin(row, value):
+    """Normalised margin of a value against a row's limit: negative where it misses."""
+    if not math.isfinite(value):
+        return -math.inf
+    size = abs(value) if row["figure"].endswith("_shift_pct") else value
+    found = []
+    if "max" in row:
+        found.append((row["max"] - size) / abs(row["max"]))
+    if "min" in row:
+        found.append((size - row["min"]) / abs(row["min"]))
+    return min(found)
+
+
+def apply(base, choice):
+    """A design file from the base design with the choices of the search."""
+    design = copy.deepcopy(base)
+    cell, devices = design["cell"], design["device"]
+    cell.update(units=choice["units"], ratio=choice["ratio"], matching=choice["matching"],
+                output_cascode_gate=choice["output_cascode_gate"])
+    ratio = choice["ratio"]
+
+    def set_device(name, fingers, l=None, finger_w=10.0):
+        devices[name] = {"fingers": int(fingers), "finger_w": finger_w, "l": l if l is not None else devices.get(name, {}).get("l", 0.45)}
+
+    # input mirrors, each diode K times its copy
+    copies, length = choice["ix_copy_fingers"], choice["ix_length"]
+    set_device("ix_copy_a", copies, length)
+    set_device("ix_copy_b", copies, length)
+    set_device("ix_diode", ratio * copies, length)
+    set_device("ix_cascode_b", copies, 0.45)
+    length = choice["breakpoint_length"]
+    for name in ("ir", "il"):
+        copies = choice["breakpoint_copy_fingers"]
+        set_device(f"{name}_copy", copies, length)
+        set_device(f"{name}_diode", ratio * copies, length)
+        if choice["matching"] == "cascode":
+            set_device(f"{name}_copy_cascode", 2 * copies, 0.45)
+            set_device(f"{name}_diode_cascode", 2 * ratio * copies, 0.45)
+        else:
+            devices.pop(f"{name}_copy_cascode", None)
+            devices.pop(f"{name}_diode_cascode", None)
+
+    # rectifiers; the NMOS devices take half the fingers of the PMOS ones
+    fingers, length = choice["rectifier_fingers"], choice["rectifier_length"]
+    for name in ("rect_a_diode", "rect_a_copy", "turn_diode", "turn_copy"):
+        set_device(name, fingers, length)
+    for name in ("rect_b_diode", "rect_b_copy"):
+        set_device(name, max(1, fingers // 2), length)
+    for name in ("rect_b_diode_cascode", "rect_b_copy_cascode"):
+        set_device(name, fingers, 0.45)
+    return design_file.check(design)
+
+
+def choice_of(design):
+    """The search's choices that a design file holds, where it holds them exactly."""
+    cell, devices = design["cell"], design["device"]
+    return {"units": cell["units"], "ratio": cell["ratio"], "ix_length": devices["ix_copy_a"]["l"],
+            "ix_copy_fingers": devices["ix_copy_a"]["fingers"], "breakpoint_length": devices["ir_copy"]["l"],
+            "breakpoint_copy_fingers": devices["ir_copy"]["fingers"],
+            "rectifier_fingers": devices["rect_a_copy"]["fingers"], "rectifier_length": devices["rect_a_copy"]["l"],
+            "matching": cell["matching"], "output_cascode_gate": cell["output_cascode_gate"]}
+
+
+def gate_area(design):
+    return sum(design_file.width(device) * device["l"] * (2 if name == "out_cascode" else 1) for name, device in design["device"].items())
+
+
+# Evaluation with ngspice
+
+def points():
+    """Every corner at every temperature and supply of the binding rows."""
+    known = ngspice.corners(LIMITS)
+    return [corner.at(vdd, temp) for corner in known.values() for temp in (-40, 27, 125) for vdd in (1.62, 1.8, 1.98)]
+
+
+@dataclass
+class Evaluation:
+    worst: float
+    where: str
+    runs: int
+    figures: dict = field(default_factory=dict)
+    failed: list = field(default_factory=list)
+
+
+def least_margin(dc_rows, measured):
+    """The least margin of the DC rows over [(bench, label, figures)] of the corner points, and where it falls."""
+    worst, where = math.inf, ""
+    for run_name, label, found in measured:
+        for row in dc_rows:
+            bench, name = row["figure"].split(".")
+            if bench == run_name and margin(row, found[name]) < worst:
+                worst, where = margin(row, found[name]), f"{row['name']} at {label}"
+    return worst, where
+
+
+def evaluate(design, folder, mismatch=0, seed=1, workers=None):
+    """Worst normalised margin of the DC rows over every corner point, and of the Monte Carlo rows if asked."""
+    dc_rows, mc_rows = rows()
+    runs = [decks.dc_run(design, programming, corner) for programming in PROGRAMMINGS.values() for corner in points()]
+    outcomes = ngspice.run_batch(runs, Path(folder) / "dc", workers)
+    measured, figures, failed, failing = [], {}, [], ""
+    for outcome in outcomes:
+        programming = PROGRAMMINGS[outcome.run.name.removeprefix("dc_")]
+        label = f"{outcome.run.name} {outcome.run.corner.label()}"
+        try:
+            if not outcome.ok:
+                raise measure.MeasureError(f"ngspice failed: {outcome.errors[:2]}")
+            found = measure.figures(measure.read_sweep(outcome.folder / "dc.txt", programming), programming)
+        except measure.MeasureError as error:
+            failed.append(f"{label}: {error}")
+            failing = label
+            continue
+        figures[label] = found
+        measured.append((outcome.run.name, label, found))
+    worst, where = least_margin(dc_rows, measured)
+    if failed:
+        worst, where = -math.inf, failing
+    count = len(runs)
+    if mismatch and worst > -math.inf:
+        typical = ngspice.corners(LIMITS)["tt"]
+        samples = [decks.dc_run(design, programming, typical, seed=seed * 10_000 + index + 1)
+                   for programming in PROGRAMMINGS.values() for index in range(mismatch)]
+        outcomes = ngspice.run_batch(samples, Path(folder) / "mismatch", workers)
+        count += len(samples)
+        shifts = {}
+        for outcome in outcomes:
+            programming = PROGRAMMINGS[outcome.run.name.removeprefix("dc_")]
+            if not outcome.ok:
+                failed.append(f"{outcome.run.name} sample {outcome.run.seed}: ngspice failed")
+                worst, where = -math.inf, f"{outcome.run.name} sample {outcome.run.seed}"
+                continue
+            found = measure.figures(measure.read_sweep(outcome.folder / "dc.txt", programming), programming)
+            for name in SHIFTS:
+                shifts.setdefault((outcome.run.name, name), []).append(found[name])
+        for row in mc_rows:
+            bench, name = row["figure"].split(".")
+            values = np.array(shifts.get((bench, name), [np.nan]))
+            for value in (values.mean() - 3 * values.std(ddof=1), values.mean() + 3 * values.std(ddof=1)):
+                figures.setdefault("mismatch", {})[row["name"]] = max(abs(value), figures.get("mismatch", {}).get(row["name"], 0))
+                if margin(row, value) < worst:
+                    worst, where = margin(row, value), f"{row['name']} at tt, 3 sigma of {mismatch}"
+    return Evaluation(worst, where, count, figures, failed)
+
+
+# First proposal from the model
+
+# The IX pin must keep 0.4 V at 1.62 V, which leaves 1.22 V for the diode; 0.12 V of it is kept as margin.
+HEADROOM_V = 1.1
+MISMATCH_BUDGET_PCT = 4.0
+SYSTEMATIC_PCT = 1.0
+LOOP_SHIFT_PER_RATIO = 0.195
+
+
+_DEVICE_FIGURES = {}
+
+
+def _gm_over_id(table, current, fingers):
+    """Gate-source voltage and gm/I of a diode-connected device at a current, from its table."""
+    from rioloop.blocks.pwl_cell.model import bisect
+
+    key = (id(table), current, fingers)
+    if key not in _DEVICE_FIGURES:
+        vgs = float(bisect(lambda v: table.current(v, v, 0.0, fingers) - current, 0.0, 2.0))
+        step = 1e-3
+        upper, lower = table.current(vgs + step, vgs + step, 0.0, fingers), table.current(vgs - step, vgs - step, 0.0, fingers)
+        _DEVICE_FIGURES[key] = (vgs, float((math.log(upper) - math.log(lower)) / (2 * step)))
+    return _DEVICE_FIGURES[key]
+
+
+def _table(tables, design, name):
+    device = design["device"][name]
+    return tables.mos[next(shape for shape in tables.mos if (shape.kind, shape.finger_w, shape.l) ==
+                           (design_file.kind(name), device["finger_w"], device["l"]))]
+
+
+def mismatch_sigma(design, tables, programming):
+    """Sigma of the right and left breakpoint shifts, % of S, from the Pelgrom terms and the loop's area factors."""
+    from rioloop.blocks.pwl_cell.model import HBT_AREA_SIGMA, MISMATCH
+
+    cell, devices = design["cell"], design["device"]
+    ratio = cell["ratio"]
+
+    def current_sigma(name, current):
+        device = devices[name]
+        _, gm_over_id = _gm_over_id(_table(tables, design, name), current, device["fingers"])
+        sigma_vt, sigma_gain = MISMATCH[design_file.kind(name)]
+        area = design_file.width(device) * device["l"]
+        return math.hypot(gm_over_id * sigma_vt, sigma_gain) / math.sqrt(area)
+
+    loop = LOOP_SHIFT_PER_RATIO * 2 * HBT_AREA_SIGMA / math.sqrt(cell["units"]) * 100
+    found = {}
+    for side, reference, name, copy in (("right", programming.ir, "ir", "ix_copy_a"), ("left", programming.il, "il", "ix_copy_b")):
+        mirror = math.hypot(current_sigma(f"{name}_diode", reference), current_sigma(f"{name}_copy", reference / ratio))
+        input_copy = math.hypot(current_sigma("ix_diode", reference), current_sigma(copy, reference / ratio))
+        found[side] = math.hypot(reference / programming.span * math.hypot(mirror, input_copy) * 100, loop)
+    return found
+
+
+def headroom(design, tables_by_corner):
+    """Highest gate-source voltage of the IX and IR diodes at their peak currents, over the given corners."""
+    worst = 0.0
+    for tables in tables_by_corner:
+        for name, current in (("ix_diode", max(p.stop for p in PROGRAMMINGS.values())), ("ir_diode", max(p.ir for p in PROGRAMMINGS.values()))):
+            worst = max(worst, _gm_over_id(_table(tables, design, name), current, design["device"][name]["fingers"])[0])
+    return worst
+
+
+def propose(base, report=say, cache=None):
+    """The smallest design of the search space whose headroom and mismatch estimates meet the plan's budgets."""
+    known = ngspice.corners(LIMITS)
+    slow = [known["ss"], known["ss"].at(temp=125)]
+    typical = known["tt"]
+    candidates = []
+    fixed = choice_of(base)
+    import itertools
+
+    names = ("units", "ratio", "ix_length", "ix_copy_fingers", "breakpoint_length", "breakpoint_copy_fingers")
+    for values in itertools.product(*(SPACE[name] for name in names)):
+        choice = fixed | dict(zip(names, values)) | {"matching": "cascode", "output_cascode_gate": "VDD"}
+        candidates.append((gate_area(apply(base, choice)), choice))
+    candidates.sort(key=lambda entry: entry[0])
+    report(f"proposal: {len(candidates)} candidates, smallest gate area first")
+    for area, choice in candidates:
+        design = apply(base, choice)
+        volts = headroom(design, [tables_for(design, corner, cache) for corner in slow])
+        if volts > HEADROOM_V:
+            continue
+        tables = tables_for(design, typical, cache)
+        sigma = max(max(mismatch_sigma(design, tables, programming).values()) for programming in PROGRAMMINGS.values())
+        if SYSTEMATIC_PCT + 3 * sigma > MISMATCH_BUDGET_PCT:
+            continue
+        report(f"proposal: {choice} with {area:.0f} um2 of gate, gate-source voltage {volts:.3f} V at ss, "
+               f"breakpoint sigma {sigma:.2f}% of S")
+        return choice
+    raise SizingError("no design of the search space meets the headroom and mismatch budgets")
+
+
+# Search over the discrete choices
+
+def write_design(design, path=design_file.DESIGN, note="written by `rioloop size`"):
+    """The design file in the layout of the committed one."""
+    cell = design["cell"]
+    lines = [f"# pwl_cell sizes, {note}", "", "[cell]"]
+    lines += [f"{key} = {_toml(cell[key])}" for key in ("name", "ratio", "units", "matching", "output_cascode_gate")]
+    lines += ["", "# Each MOS device is a number of fingers of one finger width (um) and length (um)."]
+    for name in design_file.MOS:
+        if name in design["device"]:
+            device = design["device"][name]
+            lines += ["", f"[device.{name}]", f"fingers = {device['fingers']}", f"finger_w = {_toml(float(device['finger_w']))}",
+                      f"l = {_toml(float(device['l']))}"]
+    for table in ("resistor", "capacitor"):
+        for name, part in design[table].items():
+            lines += ["", f"[{table}.{name}]", f"w = {_toml(float(part['w']))}", f"l = {_toml(float(part['l']))}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _toml(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    return repr(value)
+
+
+# Margin that a design must keep on every row before a smaller gate area counts
+MARGIN_TARGET = 0.1
+AREA_SCALE_UM2 = 1e6
+
+
+def score(worst, area):
+    """The search's objective: the worst margin up to the target, less a small charge for gate area.
+
+    A design that misses a row scores below every design that meets them all, whatever its area.
+    """
+    if worst < 0:
+        return worst - 1.0
+    return min(worst, MARGIN_TARGET) - area / AREA_SCALE_UM2
+
+
+def search(base, trials, seed=1, seeded=True, mismatch=40, folder=ROOT / "build" / "sizing", report=say, cache=None, stop_when_met=False):
+    """Optuna's TPE sampler over SPACE, maximising score(); returns (best choice, trial log)."""
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(direction="maximize", sampler=optuna.samplers.TPESampler(seed=seed))
+    if seeded:
+        study.enqueue_trial(propose(base, report, cache))
+    log, runs = [], 0
+
+    def objective(trial):
+        nonlocal runs
+        choice = {name: trial.suggest_categorical(name, values) for name, values in SPACE.items()}
+        try:
+            design = apply(base, choice)
+        except design_file.DesignError as error:
+            report(f"trial {trial.number}: not a valid design ({error})")
+            return -10.0
+        found = evaluate(design, Path(folder) / f"trial{trial.number:03d}", mismatch)
+        runs += found.runs
+        log.append({"trial": trial.number, "choice": choice, "worst": found.worst, "where": found.where, "runs": runs,
+                    "gate_area_um2": gate_area(design)})
+        report(f"trial {trial.number}: worst margin {found.worst:+.3f} at {found.where}, {found.runs} runs, "
+               f"{runs} in all, gate area {gate_area(design):.0f} um2")
+        if stop_when_met and found.worst >= 0:
+            study.stop()
+        return max(score(found.worst, gate_area(design)), -10.0)
+
+    study.optimize(objective, n_trials=trials)
+    best = study.best_trial
+    return {name: best.params[name] for name in SPACE}, log
+
+
+def benchmark(base, trials, seed=1, report=say):
+    """ngspice runs until every DC row holds on the schematic, for the seeded and the blind search, as a document."""
+    import time
+
+    results = {}
+    for seeded in (True, False):
+        label = "model-seeded" if seeded else "blind"
+        start = time.monotonic()
+        _, log = search(base, trials, seed, seeded, mismatch=0, folder=ROOT / "build" / "benchmark" / label,
+                        report=lambda text: report(f"{label} {text}"), stop_when_met=True)
+        met = next((entry for entry in log if entry["worst"] >= 0), None)
+        results[label] = (met, len(log), log[-1]["runs"] if log else 0, time.monotonic() - start)
+    revision = git_revision()
+    lines = [f"<!-- Generated by `python -m rioloop benchmark --trials {trials} --seed {seed}` at commit {revision}; do not edit. -->",
+             "# Sizing benchmark", "",
+             "Both searches use Optuna's TPE sampler with the same seed, the same choices and a cap of "
+             f"{trials} trials. Each trial runs both DC benches at the 27 corner points on the schematic. "
+             "The model-seeded search starts from the model's proposal, the blind one from the sampler's own first draws. "
+             "A search stops at the first trial whose worst margin over the DC rows is not negative. "
+             "The proposal also reads device tables, one ngspice run of a single device for each device shape and corner "
+             "(at most 48 for the whole search space), which are kept in build/devices and are not counted here.", "",
+             "| Search | Trials run | First trial that met every DC row | ngspice runs until then | Wall time (s) |", "|---|---|---|---|---|"]
+    for label, (met, count, runs, seconds) in results.items():
+        first = f"trial {met['trial']}, worst margin {met['worst']:+.3f}" if met else f"none in {count} trials"
+        until = met["runs"] if met else f"more than {runs}"
+        lines.append(f"| {label} | {count} | {first} | {until} | {seconds:.0f} |")
+    seeded, blind = results["model-seeded"][0], results["blind"][0]
+    if seeded and blind:
+        lines += ["", f"The blind search needed {blind['runs'] / seeded['runs']:.1f} times the ngspice runs of the seeded one."]
+    elif seeded:
+        lines += ["", f"The blind search met no trial within the cap, so it needs more than "
+                      f"{results['blind'][2] / seeded['runs']:.1f} times the ngspice runs of the seeded one."]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,1 @@
+"""Own checks of built layouts that signoff does not make"""

@@ -1,0 +1,3 @@
+from rioloop.extract.extract import main
+
+raise SystemExit(main())

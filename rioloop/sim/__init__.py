@@ -1,0 +1,1 @@
+"""Shared simulation machinery: kit corners and ngspice runs, device tables, deck writing and sweep reading"""

@@ -1,0 +1,1 @@
+"""Shared views and reports: LEF abstracts, xschem netlisting and tables of signoff values"""

@@ -1,0 +1,3 @@
+from rioloop.views.handover import main
+
+raise SystemExit(main())

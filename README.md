@@ -24,7 +24,7 @@ Both create the project's virtual environment (.venv) with Jinja2, NumPy, SciPy,
 
 ## Sign-off
 
-The project needs the command `signoff` (see `signoff help`), which runs the kit's DRC and LVS, extracts the layout and runs the benches at every corner against the locked specification in signoff/pwl_cell.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of what is not met yet, with a reason for each row.
+The project needs the command `signoff` (see `signoff help`), which runs the kit's DRC and LVS, extracts the layout and runs the benches at every corner against the locked specification of each block that the Makefile lists in BLOCKS (today pwl_cell, with signoff/pwl_cell.limits.toml). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of what is not met yet, with a reason for each row.
 
 The tools ngspice 45, KLayout, Magic, Netgen, xschem and OpenVAF are taken where they lie on the machine, with the IHP SG13G2 kit under $PDK_ROOT.
 
@@ -34,9 +34,9 @@ The tools ngspice 45, KLayout, Magic, Netgen, xschem and OpenVAF are taken where
 
 | Check | What it holds | Line printed on a failure |
 |---|---|---|
-| `python -m rioloop.centroid GDS` | the Q1/Q2 and Q3/Q4 centroids coincide within 0.005 um, every dummy place and every place inside each array is taken, and a closed ptap guard ring encloses each array | `FAIL Q3/Q4: ... no closed ptap guard ring around the array` (or the dummy places, holes or centroid error that are wrong) |
-| `python -m rioloop.labels GDS` | every pin and every probed inner net is labelled on its metal in the top cell | `FAIL labels: no label on metal in pwl_cell for NET` |
-| `python -m rioloop.rules GDS` | LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules | `LU.b FAIL, worst LU.b: ...` or `wide-line spacing FAIL, worst RULE: ...` |
+| `python -m rioloop.checks.centroid GDS` | the Q1/Q2 and Q3/Q4 centroids coincide within 0.005 um, every dummy place and every place inside each array is taken, and a closed ptap guard ring encloses each array | `FAIL Q3/Q4: ... no closed ptap guard ring around the array` (or the dummy places, holes or centroid error that are wrong) |
+| `python -m rioloop.checks.labels GDS --block pwl_cell` | every pin and every probed inner net is labelled on its metal in the top cell | `FAIL labels: no label on metal in pwl_cell for NET` |
+| `python -m rioloop.checks.rules GDS` | LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules | `LU.b FAIL, worst LU.b: ...` or `wide-line spacing FAIL, worst RULE: ...` |
 
 The fault no_guard_ring_e34 of signoff/pwl_cell.toml leaves out the whole guard ring around the Q3/Q4 array, and signoff's faults check requires the centroid check to fail on it with the guard-ring line. The patch tests/faults/no_guard_ring_bar.patch, which leaves out one bar, is a test of the same check in tests/test_centroid.py.
 
@@ -45,7 +45,8 @@ The fault no_guard_ring_e34 of signoff/pwl_cell.toml leaves out the whole guard 
 | Path | Contents |
 |---|---|
 | design/pwl_cell.toml | every size of the cell |
-| rioloop/ | the Python package, with the Jinja2 templates of the cell and the benches |
+| rioloop/blocks/pwl_cell/ | the cell: its facts, model, design reader, templates, benches and layout recipe |
+| rioloop/sim, layout, extract, checks, views/ | the shared machinery that serves every block (doc/blocks.md says where a new block's files go) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, own inputs in tests/cases, outside files in tests/fixtures, planted bugs in tests/faults |
 | doc/ | datasheet, design review table (doc/design_review.rst) and reports |
@@ -66,7 +67,7 @@ The reports in doc/ are made outside CI, from a built tree (`make signoff` first
 | doc/verilog_a.md and views/pwl_cell.va | `python -m rioloop veriloga > doc/verilog_a.md` |
 | doc/sizing_benchmark.md | `python -m rioloop benchmark > doc/sizing_benchmark.md` |
 | design/pwl_cell.toml | `python -m rioloop size`, the sizing search |
-| doc/extraction.md, capacitance per net | `python -m rioloop.net_capacitance build/pex/pwl_cell.spice build/extracted/pwl_cell.spice`, with Magic's netlist made as the extraction note says |
+| doc/extraction.md, capacitance per net | `python -m rioloop.extract.capacitance build/pex/pwl_cell.spice build/extracted/pwl_cell.spice`, with Magic's netlist made as the extraction note says |
 
 Run them with the project's interpreter (.venv/bin/python).
 

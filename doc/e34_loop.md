@@ -4,7 +4,7 @@ The E34 node is held by a flipped voltage follower. The follower (holder_followe
 
 ## Bench
 
-The e34_loop bench (`python -m rioloop.loop`, a command bench of signoff) breaks the loop at the shunt gate in the netlist that signoff simulates. It moves the gate of every sg13_hv_nmos with its gate on SG and a terminal on E34 to a new node, and runs two AC analyses: one with a 1 V source in series at the break and one with a 1 A source into the shunt-gate side. From the two runs it solves the driving side's gain and output impedance and the load's admittance, and gives the loop gain with the break closed. This is checked in tests/test_loop.py on a two-pole loop of known gain, where it matches the analytic loop gain to 0.1% and the hand formula of the phase margin to 0.5 degrees. The bench does this at the lowest and the highest ix of each programming, which are the two ends of the sink current, and prints the worst margin.
+The e34_loop bench (`python -m rioloop.blocks.pwl_cell.loop`, a command bench of signoff) breaks the loop at the shunt gate in the netlist that signoff simulates. It moves the gate of every sg13_hv_nmos with its gate on SG and a terminal on E34 to a new node, and runs two AC analyses: one with a 1 V source in series at the break and one with a 1 A source into the shunt-gate side. From the two runs it solves the driving side's gain and output impedance and the load's admittance, and gives the loop gain with the break closed. This is checked in tests/test_loop.py on a two-pole loop of known gain, where it matches the analytic loop gain to 0.1% and the hand formula of the phase margin to 0.5 degrees. The bench does this at the lowest and the highest ix of each programming, which are the two ends of the sink current, and prints the worst margin.
 
 The start-up half of the bench ramps the supply and all programming currents from zero in 10 ns, with ix at mid-ramp, and runs a 20 us transient from zero initial conditions with Gear integration. It prints the time after which i1 + i2 stays within 1% of its final value, the slower of the two programmings.
 

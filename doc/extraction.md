@@ -17,11 +17,11 @@ The extractor reads the built GDS with the `klayout.db` module. Layers, their co
 
 tests/test_extract.py, run in CI, compares each kind of element with a hand calculation from the ITF values: a 100 x 100 um plate between Metal1 and Metal2 and two Metal1 wires 100 um long at 0.2 um, each within 1%; a Metal1 wire of known squares within 1%; a chain of ten Via1 against the kit's via resistance. A Metal1 plate over the substrate must add a fringe of 20 to 80 aF per um of edge. With a third wire beyond a 0.3 um wire beside it, a Metal1 wire must lose the hidden part of its fringe band to the substrate, within 1% of the hand calculation, and have no coupling to the third wire.
 
-An NMOS drawn with w=4u l=0.5u ng=2 against a schematic of w=8u l=1u ng=4 must be written as drawn, and two parallel NMOS of different lengths must take the names of the schematic's devices of the same lengths, in either order. A schematic device without a partner in the layout, a label on a net that the schematic names otherwise, a missing or garbled schematic, a missing ITF section, an unparsed ITF line, a garbled GDS, a missing layout or top cell and the made-up kit name nokit each fail with a clear error, and a failed run exits non-zero, leaves an earlier netlist as it was and writes no partial file. The per-net sums of `rioloop.net_capacitance` are checked on two hand-made netlists with known capacitors (tests/cases), and a missing netlist, a garbled capacitor line, a net that the reference lacks and a netlist without capacitance between nets each fail.
+An NMOS drawn with w=4u l=0.5u ng=2 against a schematic of w=8u l=1u ng=4 must be written as drawn, and two parallel NMOS of different lengths must take the names of the schematic's devices of the same lengths, in either order. A schematic device without a partner in the layout, a label on a net that the schematic names otherwise, a missing or garbled schematic, a missing ITF section, an unparsed ITF line, a garbled GDS, a missing layout or top cell and the made-up kit name nokit each fail with a clear error, and a failed run exits non-zero, leaves an earlier netlist as it was and writes no partial file. The per-net sums of `rioloop.extract.capacitance` are checked on two hand-made netlists with known capacitors (tests/cases), and a missing netlist, a garbled capacitor line, a net that the reference lacks and a netlist without capacitance between nets each fail.
 
 ## Against Magic
 
-Magic's extraction is the netlist that `signoff extract build/magic_cfg/pwl_cell.toml` writes to build/extracted/pwl_cell.spice. That configuration is a copy of signoff/pwl_cell.toml without the key `extracted` and without its benches and faults, so signoff extracts with Magic. You can make it from the project's root with `mkdir -p build/magic_cfg && grep -v '^extracted' signoff/pwl_cell.toml | sed '/^\[\[bench\]\]/,$d' > build/magic_cfg/pwl_cell.toml`, and its paths stay relative to the project's root. The per-net figures below come from `python -m rioloop.net_capacitance build/pex/pwl_cell.spice build/extracted/pwl_cell.spice --net E12 --net E34 --net NT`, which adds up every capacitor on each net, the nodes NET__n counted with NET and Magic's lower-case inner nets with the capitalised ones.
+Magic's extraction is the netlist that `signoff extract build/magic_cfg/pwl_cell.toml` writes to build/extracted/pwl_cell.spice. That configuration is a copy of signoff/pwl_cell.toml without the key `extracted` and without its benches and faults, so signoff extracts with Magic. You can make it from the project's root with `mkdir -p build/magic_cfg && grep -v '^extracted' signoff/pwl_cell.toml | sed '/^\[\[bench\]\]/,$d' > build/magic_cfg/pwl_cell.toml`, and its paths stay relative to the project's root. The per-net figures below come from `python -m rioloop.extract.capacitance build/pex/pwl_cell.spice build/extracted/pwl_cell.spice --net E12 --net E34 --net NT`, which adds up every capacitor on each net, the nodes NET__n counted with NET and Magic's lower-case inner nets with the capitalised ones.
 
 | Figure | Own extractor | Magic, through signoff | Ratio | Run |
 |---|---|---|---|---|
