@@ -47,7 +47,7 @@ layout-%: netlist-%
 
 # own checks of the built layout: common centroid, net labels, LU.b and wide-metal spacing
 layout-checks-%: layout-%
-	$(PY) -m rioloop.checks.centroid build/layout/$*.gds
+	$(PY) -m rioloop.checks.centroid build/layout/$*.gds --block $*
 	$(PY) -m rioloop.checks.labels build/layout/$*.gds --block $*
 	$(PY) -m rioloop.checks.rules build/layout/$*.gds
 

@@ -55,6 +55,12 @@ def broken(sizes, change):
 @pytest.mark.parametrize("change,message", [
     (lambda d: d["device"].pop("ix_copy_a"), "missing"),
     (lambda d: d["device"]["ix_diode"].update(fingers=30), "times"),
+    (lambda d: d["device"]["ir_copy"].update(fingers=11), "11 fingers, and a common-centroid mirror takes an even count"),
+    (lambda d: (d["device"]["il_copy"].update(fingers=13), d["device"]["il_diode"].update(fingers=26)), "il_copy has 13"),
+    (lambda d: (d["device"]["ix_copy_a"].update(fingers=15), d["device"]["ix_copy_b"].update(fingers=15),
+                d["device"]["ix_diode"].update(fingers=30)), "ix_copy_a has 15"),
+    (lambda d: (d["cell"].update(ratio=3), d["device"]["ir_copy"].update(fingers=7), d["device"]["ir_diode"].update(fingers=21)),
+     "ir_diode has 21"),
     (lambda d: d["device"]["ir_copy"].update(l=0.2), "length"),
     (lambda d: d["device"]["holder_shunt"].update(fingers=2.5), "whole"),
     (lambda d: d["cell"].update(units=0), "at least 1"),
@@ -82,3 +88,14 @@ def test_kinds_match_the_template(sizes):
         instances = re.findall(rf"(?m)^x{name}(?:_\d)? .* sg13_hv_(\w+) ", text)
         print(name, instances)
         assert instances and all(found == design.kind(name) for found in instances)
+
+
+def test_even_fingers_of_the_centroid_mirrors(sizes):
+    # one finger less or more on a copy is refused, as is the diode that follows it; the committed counts pass
+    for name in design.CENTROID_MIRRORS:
+        print(name, sizes["device"][name]["fingers"], "fingers")
+        assert sizes["device"][name]["fingers"] % 2 == 0
+    for name in ("ir_copy", "il_copy", "ix_copy_a"):
+        for step in (-1, 1):
+            with pytest.raises(DesignError, match=f"{name} has"):
+                design.check(broken(sizes, lambda d: d["device"][name].update(fingers=d["device"][name]["fingers"] + step)))

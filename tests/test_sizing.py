@@ -55,10 +55,37 @@ def test_choices_round_trip(base):
     choice = sizing.choice_of(base)
     print(choice)
     assert sizing.choice_of(sizing.apply(base, choice)) == choice
-    other = choice | {"ratio": 3, "units": 24, "matching": "plain", "ix_copy_fingers": 15}
+    other = choice | {"ratio": 3, "units": 24, "matching": "plain", "ix_copy_width": 150.0}
     sized = sizing.apply(base, other)
-    assert sized["device"]["ix_diode"]["fingers"] == 45 and "ir_copy_cascode" not in sized["device"]
+    assert sized["device"]["ix_diode"]["fingers"] == 36 and sized["device"]["ix_diode"]["finger_w"] == 12.5
+    assert "ir_copy_cascode" not in sized["device"]
     assert sizing.choice_of(sized) == other
+
+
+def test_every_choice_gives_even_centroid_mirrors(base):
+    # the search writes only designs whose common-centroid mirrors have even finger counts and the copy's width
+    for ratio in sizing.SPACE["ratio"]:
+        for key in ("ix_copy_width", "breakpoint_copy_width"):
+            for width in sizing.SPACE[key]:
+                sized = sizing.apply(base, sizing.choice_of(base) | {"ratio": ratio, key: width})
+                devices = sized["device"]
+                copy, diode = ("ix_copy_a", "ix_diode") if key == "ix_copy_width" else ("ir_copy", "ir_diode")
+                print(ratio, key, width, {name: (devices[name]["fingers"], devices[name]["finger_w"]) for name in (copy, diode)})
+                assert all(devices[name]["fingers"] % 2 == 0 for name in design.CENTROID_MIRRORS)
+                assert design.width(devices[copy]) == pytest.approx(width)
+
+
+@pytest.mark.parametrize("width,fingers,finger", [(200.0, 20, 10.0), (150.0, 12, 12.5), (50.0, 4, 12.5), (75.0, 6, 12.5),
+                                                   (33.0, 4, 8.25)])
+def test_even_fingers(width, fingers, finger):
+    print(width, sizing.even_fingers(width))
+    assert sizing.even_fingers(width) == (fingers, finger)
+
+
+def test_width_that_has_no_even_split_is_refused():
+    # no even count of fingers up to 12.5 um divides 33.001 um on the 5 nm grid
+    with pytest.raises(sizing.SizingError, match="even count"):
+        sizing.even_fingers(33.001)
 
 
 def test_written_design_reads_back(base, tmp_path):

@@ -21,6 +21,10 @@ GATE_BAR = (-1.2, -0.7)
 STRIP_HALF = 0.13
 COLUMN_PITCH = 1.2
 
+# A block that holds one of the devices a recipe names in dummy_ends takes a dummy at each end: the two fingers of
+# one drain strip, with drain, gate and source on the block's source net
+DUMMY_FINGERS = 2
+
 # npn13G2 unit with Nx = 1, in its PCell's coordinates. Units abut at their pSD outline, which passes the deck.
 UNIT_PITCH = (6.7, 7.11)
 UNIT_BOX = Box(-3.35, -3.33, 3.35, 3.78)
@@ -93,25 +97,30 @@ def interleave(counts):
     return order
 
 
-def drain_strips(devices):
-    """The device of each drain strip of a PCell that holds all fingers of devices. Each drain strip serves two
-    fingers, so only one device may have an odd count, and it takes the last strip."""
+def drain_strips(devices, dummies=False):
+    """The device of each drain strip of a PCell that holds all fingers of devices, None for a dummy at each end
+    if dummies. Each drain strip serves two fingers, so only one device may have an odd count, and it takes the
+    last strip; a block with dummies takes none."""
     fingers = [device.count("ng") for device in devices]
     odd = [index for index, count in enumerate(fingers) if count % 2]
-    if len(odd) > 1:
+    if len(odd) > 1 or (odd and dummies):
         names = ", ".join(devices[index].name for index in odd)
-        raise ValueError(f"{names} have odd finger counts and can't share a row of fingers")
-    order = interleave([count // 2 for count in fingers])
-    return order + odd
+        raise ValueError(f"{names} have odd finger counts and can't share a row of fingers"
+                         + (" between dummy ends" if dummies else ""))
+    order = interleave([count // 2 for count in fingers]) + odd
+    return [None, *order, None] if dummies else order
 
 
-def mos_block(layout, devices, name):
+def mos_block(layout, devices, name, dummy_ends=()):
     """The devices, which share gate, source, length and finger width, as one pmosHV or nmosHV PCell with
     interleaved drains. The source strips join in a Metal2 band over the upper half of the fingers, each drain
-    in a band of its own over the lower half, and the gates in a contacted poly bar below."""
+    net in a band of its own over the lower half, in the devices' order from the bottom up, and the gates in a
+    contacted poly bar below. A block with a device of dummy_ends ties the two fingers at each end to the source."""
     first = devices[0]
     kind, length = first.kind, first.um("l")
-    fingers = sum(device.count("ng") for device in devices)
+    dummies = any(device.short in dummy_ends for device in devices)
+    owners = drain_strips(devices, dummies)
+    fingers = sum(device.count("ng") for device in devices) + (2 * DUMMY_FINGERS if dummies else 0)
     finger_width = first.um("w") / first.count("ng")
     pcell = layout.create_cell("pmosHV" if kind == "pmos" else "nmosHV", LIBRARY,
                                {"w": um(finger_width * fingers), "l": um(length), "ng": str(fingers)})
@@ -127,8 +136,7 @@ def mos_block(layout, devices, name):
     if len(strips) != fingers + 1 or len(gates) != fingers:
         raise RuntimeError(f"{name}: the PCell drew {len(strips)} strips and {len(gates)} gates for {fingers} fingers")
     gate, source = first.nets[1], first.nets[2]
-    owners = drain_strips(devices)
-    drains = list(dict.fromkeys(devices[owner].nets[0] for owner in owners))
+    drains = list(dict.fromkeys(device.nets[0] for device in devices))
 
     # Split the fingers into a source band and one band for each drain net
     if active.height < MIN_FINGER:
@@ -143,18 +151,28 @@ def mos_block(layout, devices, name):
 
     # Widen the strips under their Via1 columns
     for index, strip in enumerate(strips):
-        low, high = source_band if index % 2 == 0 else drain_bands[devices[owners[index // 2]].nets[0]]
+        owner = None if index % 2 == 0 else owners[index // 2]
+        low, high = source_band if owner is None else drain_bands[devices[owner].nets[0]]
         box = canvas.box("Metal1", Box(strip.cx - STRIP_HALF, low, strip.cx + STRIP_HALF, high))
         canvas.cuts("Via1", box, (0.015, 0.055))
 
     # Join the gates in a contacted poly bar
-    bar = Box(gates[0].x0, GATE_BAR[0], gates[-1].x1, GATE_BAR[1])
+    used = gates[DUMMY_FINGERS:-DUMMY_FINGERS] if dummies else gates
+    bar = Box(used[0].x0, GATE_BAR[0], used[-1].x1, GATE_BAR[1])
     for poly in gates:
         canvas.box("GatPoly", Box(poly.x0, GATE_BAR[1] - 0.01, poly.x1, poly.y0 + 0.01))
     canvas.box("GatPoly", bar)
     canvas.box("Metal1", bar)
     canvas.cuts("Cont", bar)
     canvas.cuts("Via1", bar)
+
+    # Tie the dummy gates at each end to the outer source strip
+    for pair, strip in ((gates[:DUMMY_FINGERS], strips[0]), (gates[-DUMMY_FINGERS:], strips[-1])) if dummies else ():
+        end = Box(pair[0].x0, GATE_BAR[0], pair[-1].x1, GATE_BAR[1])
+        canvas.box("GatPoly", end)
+        canvas.cuts("Cont", end)
+        canvas.box("Metal1", end.union(Box(strip.cx - STRIP_HALF, GATE_BAR[0], strip.cx + STRIP_HALF, GATE_BAR[1])))
+        canvas.box("Metal1", Box(strip.cx - STRIP_HALF, GATE_BAR[0], strip.cx + STRIP_HALF, strip.y0 + 0.2))
 
     # Size the straps for one vertical of each net at least
     nets = len({gate, source, *drains})

@@ -18,6 +18,12 @@ FLOW = {"VDD": "supply", "VSS": "ground", "IH": "in", "IL": "in", "IR": "in", "I
 # The common-centroid HBT arrays of the loop, by the wrapper cells of their two unit groups
 ARRAYS = {"Q1/Q2": ("q1_unit", "q2_unit"), "Q3/Q4": ("q3_unit", "q4_unit")}
 
+# The mirror blocks whose copies set a breakpoint or copy the input, on a common centroid, by the devices that the
+# block's cell name joins with "__", in the order of their drain bands from the bottom up; the layout gives each a
+# dummy at both ends, in the block that holds a device of DUMMY_ENDS
+MIRRORS = {"IX": ("ix_diode", "ix_copy_a", "ix_copy_b"), "IR": ("ir_diode", "ir_copy"), "IL": ("il_diode", "il_copy")}
+DUMMY_ENDS = ("ix_diode", "ir_diode", "il_diode")
+
 # The xschem views of views/
 SCHEMATIC = ROOT / "views" / "pwl_cell_tb.sch"
 SYMBOL = ROOT / "views" / "pwl_cell.sym"

@@ -3,7 +3,7 @@
 import tomllib
 from pathlib import Path
 
-from rioloop.blocks.pwl_cell import DESIGN
+from rioloop.blocks.pwl_cell import DESIGN, MIRRORS
 
 MOS = ("ix_diode", "ix_copy_a", "ix_copy_b", "ix_cascode_b", "ix_keeper",
        "ir_diode", "ir_diode_cascode", "ir_copy", "ir_copy_cascode",
@@ -32,6 +32,10 @@ CASCODE_GATES = ("VDD", "VREF")
 RATIOS = (("ix_diode", "ix_copy_a"), ("ix_diode", "ix_copy_b"),
           ("ir_diode", "ir_copy"), ("ir_diode_cascode", "ir_copy_cascode"),
           ("il_diode", "il_copy"), ("il_diode_cascode", "il_copy_cascode"))
+
+# The mirrors that set the breakpoints or copy the input are drawn on a common centroid, where each drain strip
+# serves two fingers.
+CENTROID_MIRRORS = tuple(name for devices in MIRRORS.values() for name in devices)
 
 # The HV devices take no shorter channel, and the PCells draw no narrower finger.
 MIN_LENGTH_UM = 0.45
@@ -89,6 +93,9 @@ def check(design, path="design"):
             raise DesignError(f"{path}: device.{name}.fingers must be a whole number")
         if device["l"] < MIN_LENGTH_UM or device["finger_w"] < MIN_FINGER_UM:
             raise DesignError(f"{path}: device.{name} is below {MIN_LENGTH_UM} um length or {MIN_FINGER_UM} um finger")
+        if name in CENTROID_MIRRORS and device["fingers"] % 2:
+            raise DesignError(f"{path}: device.{name} has {device['fingers']} fingers, and a common-centroid mirror "
+                              "takes an even count")
 
     # mirror ratios
     for diode, copy in RATIOS:

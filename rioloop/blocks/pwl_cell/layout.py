@@ -10,7 +10,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))))
 
-from rioloop.blocks.pwl_cell import PROBED  # noqa: E402
+from rioloop.blocks.pwl_cell import DUMMY_ENDS, PROBED  # noqa: E402
 from rioloop.layout.devices import Strap, emitter_straps, mirror_groups, mos_block, sense_of  # noqa: E402
 from rioloop.layout.draw import Box, Canvas, cut_grid, from_dbox, snap  # noqa: E402
 from rioloop.layout.netlist import read  # noqa: E402
@@ -48,8 +48,8 @@ def main():
     ground = common_net(kinds["nmos"] + kinds["npn"], 3, "hv NMOS bodies and HBT substrates")
 
     # Draw the device blocks
-    upper = [mos_block(layout, group, block_name(group)) for group in mirror_groups(kinds["pmos"])]
-    lower = [mos_block(layout, group, block_name(group)) for group in mirror_groups(kinds["nmos"])]
+    upper = [mos_block(layout, group, block_name(group), DUMMY_ENDS) for group in mirror_groups(kinds["pmos"])]
+    lower = [mos_block(layout, group, block_name(group), DUMMY_ENDS) for group in mirror_groups(kinds["nmos"])]
     core, core_ports, plates, arrays = build_core(layout, circuit, ground)
     core_box = from_dbox(core.dbbox())
     log(f"drew {len(kinds['pmos'])} hv PMOS in {len(upper)} blocks, {len(kinds['nmos'])} hv NMOS in {len(lower)}, "

@@ -16,14 +16,14 @@ from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
 from rioloop.sim import ngspice
 
 
-# Discrete choices of the search, each with its values
+# Discrete choices of the search, each with its values; the copy widths are in um
 SPACE = {
     "units": [16, 20, 24, 28, 32],
     "ratio": [2, 3, 4],
     "ix_length": [1.0, 2.0, 3.0, 4.0],
-    "ix_copy_fingers": [10, 15, 20, 30, 40, 60],
+    "ix_copy_width": [100.0, 150.0, 200.0, 300.0, 400.0, 600.0],
     "breakpoint_length": [2.0, 3.0, 4.0],
-    "breakpoint_copy_fingers": [5, 10, 15, 20, 30, 40],
+    "breakpoint_copy_width": [50.0, 100.0, 150.0, 200.0, 300.0, 400.0],
     "rectifier_fingers": [10, 20, 30],
     "rectifier_length": [1.0, 2.0, 3.0],
     "matching": ["cascode", "plain"],
@@ -59,6 +59,25 @@ def margin(row, value):
     return min(found)
 
 
+# Fingers of 10 um, or where that count is odd, the fewest even count of fingers up to 12.5 um on the 5 nm grid,
+# because the common-centroid mirrors give every drain strip two fingers of one device
+FINGER_UM = 10.0
+WIDEST_FINGER_UM = 12.5
+GRID_UM = 0.005
+
+
+def even_fingers(width):
+    """(fingers, finger width in um) of a copy of the given width."""
+    count = round(width / FINGER_UM)
+    if math.isclose(count * FINGER_UM, width) and count % 2 == 0:
+        return count, FINGER_UM
+    for count in range(2, 2 * math.ceil(width / FINGER_UM) + 2, 2):
+        finger = width / count
+        if finger <= WIDEST_FINGER_UM + 1e-9 and math.isclose(finger / GRID_UM, round(finger / GRID_UM), abs_tol=1e-6):
+            return count, round(finger, 3)
+    raise SizingError(f"a copy of {width:g} um can't be split into an even count of fingers on the 5 nm grid")
+
+
 def apply(base, choice):
     """A design file from the base design with the choices of the search."""
     design = copy.deepcopy(base)
@@ -71,19 +90,20 @@ def apply(base, choice):
         devices[name] = {"fingers": int(fingers), "finger_w": finger_w, "l": l if l is not None else devices.get(name, {}).get("l", 0.45)}
 
     # input mirrors, each diode K times its copy
-    copies, length = choice["ix_copy_fingers"], choice["ix_length"]
-    set_device("ix_copy_a", copies, length)
-    set_device("ix_copy_b", copies, length)
-    set_device("ix_diode", ratio * copies, length)
-    set_device("ix_cascode_b", copies, 0.45)
-    length = choice["breakpoint_length"]
+    width, length = choice["ix_copy_width"], choice["ix_length"]
+    copies, finger = even_fingers(width)
+    set_device("ix_copy_a", copies, length, finger)
+    set_device("ix_copy_b", copies, length, finger)
+    set_device("ix_diode", ratio * copies, length, finger)
+    set_device("ix_cascode_b", round(width / FINGER_UM), 0.45)
+    width, length = choice["breakpoint_copy_width"], choice["breakpoint_length"]
+    copies, finger = even_fingers(width)
     for name in ("ir", "il"):
-        copies = choice["breakpoint_copy_fingers"]
-        set_device(f"{name}_copy", copies, length)
-        set_device(f"{name}_diode", ratio * copies, length)
+        set_device(f"{name}_copy", copies, length, finger)
+        set_device(f"{name}_diode", ratio * copies, length, finger)
         if choice["matching"] == "cascode":
-            set_device(f"{name}_copy_cascode", 2 * copies, 0.45)
-            set_device(f"{name}_diode_cascode", 2 * ratio * copies, 0.45)
+            set_device(f"{name}_copy_cascode", round(2 * width / FINGER_UM), 0.45)
+            set_device(f"{name}_diode_cascode", round(2 * ratio * width / FINGER_UM), 0.45)
         else:
             devices.pop(f"{name}_copy_cascode", None)
             devices.pop(f"{name}_diode_cascode", None)
@@ -103,8 +123,8 @@ def choice_of(design):
     """The search's choices that a design file holds, where it holds them exactly."""
     cell, devices = design["cell"], design["device"]
     return {"units": cell["units"], "ratio": cell["ratio"], "ix_length": devices["ix_copy_a"]["l"],
-            "ix_copy_fingers": devices["ix_copy_a"]["fingers"], "breakpoint_length": devices["ir_copy"]["l"],
-            "breakpoint_copy_fingers": devices["ir_copy"]["fingers"],
+            "ix_copy_width": design_file.width(devices["ix_copy_a"]), "breakpoint_length": devices["ir_copy"]["l"],
+            "breakpoint_copy_width": design_file.width(devices["ir_copy"]),
             "rectifier_fingers": devices["rect_a_copy"]["fingers"], "rectifier_length": devices["rect_a_copy"]["l"],
             "matching": cell["matching"], "output_cascode_gate": cell["output_cascode_gate"]}
 
@@ -262,7 +282,7 @@ def propose(base, report=say, cache=None):
     fixed = choice_of(base)
     import itertools
 
-    names = ("units", "ratio", "ix_length", "ix_copy_fingers", "breakpoint_length", "breakpoint_copy_fingers")
+    names = ("units", "ratio", "ix_length", "ix_copy_width", "breakpoint_length", "breakpoint_copy_width")
     for values in itertools.product(*(SPACE[name] for name in names)):
         choice = fixed | dict(zip(names, values)) | {"matching": "cascode", "output_cascode_gate": "VDD"}
         candidates.append((gate_area(apply(base, choice)), choice))

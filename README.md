@@ -34,7 +34,7 @@ The tools ngspice 45, KLayout, Magic, Netgen, xschem and OpenVAF are taken where
 
 | Check | What it holds | Line printed on a failure |
 |---|---|---|
-| `python -m rioloop.checks.centroid GDS` | the Q1/Q2 and Q3/Q4 centroids coincide within 0.005 um, every dummy place and every place inside each array is taken, and a closed ptap guard ring encloses each array | `FAIL Q3/Q4: ... no closed ptap guard ring around the array` (or the dummy places, holes or centroid error that are wrong) |
+| `python -m rioloop.checks.centroid GDS --block pwl_cell` | the Q1/Q2 and Q3/Q4 centroids coincide within 0.005 um, every dummy place and every place inside each array is taken, and a closed ptap guard ring encloses each array; in the IX, IR and IL mirror blocks every device's finger centroid lies within 0.005 um of the block centre, with a dummy at both ends | `FAIL Q3/Q4: ... no closed ptap guard ring around the array` (or the dummy places, holes or centroid error that are wrong) |
 | `python -m rioloop.checks.labels GDS --block pwl_cell` | every pin and every probed inner net is labelled on its metal in the top cell | `FAIL labels: no label on metal in pwl_cell for NET` |
 | `python -m rioloop.checks.rules GDS` | LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules | `LU.b FAIL, worst LU.b: ...` or `wide-line spacing FAIL, worst RULE: ...` |
 

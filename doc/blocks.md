@@ -17,7 +17,7 @@ The package has one place for each block and one set of shared machinery that se
 
 | Path | What it holds |
 |---|---|
-| rioloop/blocks/NAME/__init__.py | the block's facts: NAME, DESIGN, LIMITS, PINS in the subcircuit's order, PROBED (the inner nets that benches probe and the layout labels), FLOW (each pin's direction for LEF and the symbol), SCHEMATIC and SYMBOL of its xschem views, and ARRAYS if it has common-centroid HBT arrays |
+| rioloop/blocks/NAME/__init__.py | the block's facts: NAME, DESIGN, LIMITS, PINS in the subcircuit's order, PROBED (the inner nets that benches probe and the layout labels), FLOW (each pin's direction for LEF and the symbol), SCHEMATIC and SYMBOL of its xschem views, and for the common-centroid check ARRAYS (HBT arrays by their unit cells), MIRRORS (mirror blocks by their devices) and DUMMY_ENDS (the devices whose blocks the layout ends with dummies) |
 | rioloop/blocks/NAME/design.py | the reader and check of design/NAME.toml |
 | rioloop/blocks/NAME/decks.py | `render_netlist()` and `render_benches()`, which `python -m rioloop netlist --block NAME` and `benches --block NAME` call |
 | rioloop/blocks/NAME/templates/ | the Jinja2 templates of the schematic and the benches |
