@@ -24,7 +24,18 @@ The before column is from `python -m rioloop.checks.centroid` on the layout of c
 
 The Monte Carlo rows draw random mismatch from the kit's models, which hold no gradient across a block, so they cannot show the gain of the common centroid. They changed because the IR and IL devices are now drawn as fewer, wider fingers, which the kit's mismatch model sees. The table compares the sign-off run of CI before the change with the run after it.
 
-MISMATCH_TABLE_PLACEHOLDER
+| Row | Limit | Before (5bdddaa) | After (5a0b39a) |
+|---|---|---|---|
+| mismatch_i1_left_150_250 | at most 5 % of S | -3.127 | -2.812 |
+| mismatch_i1_right_150_250 | at most 5 % of S | 4.638 | 4.691 |
+| mismatch_i2_left_150_250 | at most 5 % of S | 3.193 | -2.799 |
+| mismatch_i2_right_150_250 | at most 5 % of S | 4.639 | 4.687 |
+| mismatch_i1_left_50_350 | at most 5 % of S | -2.245 | -2.183 |
+| mismatch_i1_right_50_350 | at most 5 % of S | 2.965 | 2.925 |
+| mismatch_i2_left_50_350 | at most 5 % of S | 2.222 | -2.162 |
+| mismatch_i2_right_50_350 | at most 5 % of S | 2.981 | 2.939 |
+
+Both columns are the 3-sigma figure of 40 fixed-seed samples at tt (the sign-off values of `.ci/run` on clean clones of commit 5bdddaa, before the change, and of commit 5a0b39a, which brought it). The thinnest row, mismatch_i1_right_150_250, moved from 4.638 to 4.691% of S against a limit of 5, so its margin fell from 7.2% to 6.2% of the limit. The rows of the corners moved by at most 0.013 in their own units (slope_150_250 at ff from 3.015 to 3.002%), and the area went from 67,567 to 69,107 um2 in the same two runs.
 
 Each value is the worst over the corners, as `python -m rioloop worst build/signoff/pwl_cell/spec/values.csv` prints it. The before values were recorded from `signoff run signoff/pwl_cell.toml` at commit 34069a4 and were not run again here. The after values are from `signoff run signoff/pwl_cell.toml -j 2` on the working tree of commit 84da147 with this change, whose verdict was SIGNOFF OPEN with only the release 2 rows of signoff/pending open.
 
