@@ -61,7 +61,8 @@ views-%: layout-%
 	$(PY) -m rioloop.views --block $* xschem views/$*_tb.sch --output build/views/$*_tb.spice \
 		--subckt build/netlist/$*.spice
 
-signoff-%: benches-% layout-checks-% extract-% views-%
+# BUILT=1 signs off what an earlier make built, without building it again
+signoff-%: $(if $(BUILT),,benches-% layout-checks-% extract-% views-%)
 	signoff run signoff/$*.toml
 
 test: venv

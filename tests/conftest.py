@@ -13,9 +13,10 @@ from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, ideal
 CASES = Path(__file__).parent / "cases"
 
 
-def sweep_of(programming, i1=None, i2=None, **columns):
-    """A sweep of the ideal cell with some columns replaced; voltages are plain and inside every limit."""
-    ix = programming.sweep()
+def sweep_of(programming, i1=None, i2=None, points=None, **columns):
+    """A sweep of the ideal cell, on the bench's points unless given, with some columns replaced; voltages are plain
+    and inside every limit."""
+    ix = programming.sweep() if points is None else points
     ideal1, ideal2 = ideal(ix, programming)
     sweep = {"ix": ix, "i1": ideal1 if i1 is None else i1, "i2": ideal2 if i2 is None else i2,
              "v(ix)": np.full_like(ix, 1.0), "v(xdut.c1)": np.full_like(ix, 1.0), "v(xdut.c2)": np.full_like(ix, 1.0),

@@ -8,6 +8,7 @@ import pytest
 
 from rioloop.blocks.pwl_cell import loop
 from rioloop.blocks.pwl_cell.loop import LoopError
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
 
 G1, R1, C1, G2, R2, C2, CB = 1e-3, 100e3, 10e-12, 1e-3, 10e3, 1e-12, 0.5e-12
 
@@ -144,7 +145,8 @@ def bench_files(second_poles, starts_us, garbled=False):
     """A stand-in for loop._ngspice that writes the AC runs of the given loops and starts in the given times."""
     poles, starts = iter(second_poles), iter(starts_us)
 
-    def run(place, deck):
+    def run(place, deck, fallback=None):
+        assert "klu" in deck and fallback is not None and "klu" not in fallback
         place.mkdir(parents=True)
         if "ac dec" in deck:
             # write v(sg), v(sgb) and i(vtest) of a driving side of zero output impedance into a 1 mS load
@@ -210,3 +212,27 @@ def test_break_moves_only_the_shunt_gate(tmp_path):
     text, moved = loop.broken_cell(netlist)
     print(text)
     assert moved == 1 and "xshunt E34 SG_BREAK VSS" in text and "xfollower SG VREF E34" in text
+
+
+@pytest.mark.parametrize("failures,expected", [(1, "default"), (0, "klu"), (2, None)])
+def test_default_solver_stands_in_where_klu_fails(tmp_path, monkeypatch, capsys, failures, expected):
+    # the first run fails as often as given; a run that fails on KLU is run again on the default solver
+    ran = []
+
+    def run_deck(folder, deck):
+        ran.append("klu" if "klu" in deck else "default")
+        return ["timestep too small"] if len(ran) <= failures else []
+
+    monkeypatch.setattr(loop.ngspice, "run_deck", run_deck)
+    p = PROGRAMMINGS["150_250"]
+    decks = [loop._bench("* header", SHUNT_CELL, p, 0.0, 1.8, "ac", solver) for solver in ("klu", "default")]
+    assert ".options rshunt=1e9 klu" in decks[0] and ".options rshunt=1e12" in decks[1] and "klu" not in decks[1]
+    if expected is None:
+        with pytest.raises(loop.LoopError, match="timestep too small"):
+            loop._ngspice(tmp_path, *decks)
+    else:
+        loop._ngspice(tmp_path, *decks)
+    print(ran, capsys.readouterr().out)
+    assert ran == (["klu", "default"] if failures else ["klu"])
+    with pytest.raises(loop.LoopError, match="no solver"):
+        loop._bench("* header", SHUNT_CELL, p, 0.0, 1.8, "ac", "nosolver")

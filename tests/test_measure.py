@@ -5,6 +5,7 @@ import pytest
 
 from rioloop.blocks.pwl_cell import measure
 from rioloop.blocks.pwl_cell.measure import MeasureError, figures, read_sweep
+from rioloop.sim.measure import fit_line, spacing
 from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, ideal
 
 from conftest import CASES, sweep_of, write_sweep
@@ -202,11 +203,11 @@ def test_missing_file(tmp_path, capsys):
 def test_short_file(tmp_path, capsys):
     p = PROGRAMMINGS["150_250"]
     path = write_sweep(tmp_path / "dc.txt", sweep_of(p))
-    path.write_text("\n".join(path.read_text().splitlines()[:100]) + "\n")
+    path.write_text("\n".join(path.read_text().splitlines()[:40]) + "\n")
     assert measure.main(["150_250", "--sweep", str(path)]) == 1
     message = capsys.readouterr().err
     print(message)
-    assert "99 points" in message
+    assert "39 points" in message
 
 
 def test_nan_column(tmp_path, capsys):
@@ -255,6 +256,58 @@ def test_flat_output_has_no_ramp():
 def test_ngspice_sweep_case():
     # a sweep written by ngspice for the first cut at tt
     p = PROGRAMMINGS["150_250"]
-    found = figures(read_sweep(CASES / "dc_150_250_tt.txt", p), p)
+    found = figures(read_sweep(CASES / "dc_150_250_tt.txt", p, p.grid()), p)
     print("ngspice case", found)
     assert 0 < found["slope_error_pct"] < 5 and found["vce_max_v"] < 1.5
+    with pytest.raises(MeasureError, match="151 points, where the sweep of 150_250 has 63"):
+        read_sweep(CASES / "dc_150_250_tt.txt", p)
+
+
+def subsampled(sweep, points):
+    """The points of an even sweep that an uneven sweep holds."""
+    keep = [int(np.argmin(abs(sweep["ix"] - point))) for point in points]
+    return {name: values[keep] for name, values in sweep.items()}
+
+
+def test_uneven_sweep_reads_as_the_even_one():
+    # the ngspice curve of the case, on its even grid and on the bench's uneven points, gives the same figures
+    p = PROGRAMMINGS["150_250"]
+    even = read_sweep(CASES / "dc_150_250_tt.txt", p, p.grid())
+    uneven = subsampled(even, p.sweep())
+    assert len(uneven["ix"]) == 63 and np.allclose(uneven["ix"], p.sweep())
+    first, second = figures(even, p), figures(uneven, p)
+    for name in first:
+        print(f"{name}: even {first[name]:.5g}, uneven {second[name]:.5g}")
+    assert second["slope_error_pct"] == pytest.approx(first["slope_error_pct"], abs=0.01)
+    assert second["breakpoint_error_pct"] == pytest.approx(first["breakpoint_error_pct"], abs=0.01)
+    for name in ("plateau_error_pct", "off_output_pct", "ix_compliance_v"):
+        assert second[name] == pytest.approx(first[name], rel=1e-9)
+    # the highest VCE of this case lies between two coarse points
+    assert second["vce_max_v"] == pytest.approx(first["vce_max_v"], abs=1e-3)
+
+
+def test_spacing_weights_keep_the_even_fit():
+    # the fits weigh each point by the stretch it stands for: a ramp bent near its ends reads the same slope on
+    # an even grid and on fewer points in its middle, where an unweighted fit of the uneven points would not
+    p = PROGRAMMINGS["150_250"]
+    ix = p.grid()
+    sweep = sweep_of(p, points=ix)
+    bend = 3e-6 * np.exp(-((ix - p.il) / (0.08 * p.span)) ** 2)
+    sweep["i2"] = sweep["i2"] + bend
+    even, uneven = figures(sweep, p), figures(subsampled(sweep, p.sweep()), p)
+    print(f"slope error: even {even['slope_error_pct']:.4f}, uneven {uneven['slope_error_pct']:.4f}")
+    assert uneven["slope_error_pct"] == pytest.approx(even["slope_error_pct"], abs=0.01)
+    points = subsampled(sweep, p.sweep())
+    chosen = (points["i2"] >= 0.1 * p.ih) & (points["i2"] <= 0.9 * p.ih)
+    plain = np.polyfit(points["ix"][chosen], points["i2"][chosen], 1)[0]
+    print(f"unweighted slope error of the uneven points {abs(plain / p.slope - 1) * 100:.4f}")
+    assert abs(abs(plain / p.slope - 1) * 100 - even["slope_error_pct"]) > 0.05
+
+
+def test_spacing():
+    assert np.allclose(spacing([0.0, 1.0, 2.0, 4.0, 6.0]), [1.0, 1.0, 1.5, 2.0, 2.0])
+    for garbled in ([0.0, 2.0, 1.0], [0.0, 1.0, 1.0], [1.0]):
+        with pytest.raises(MeasureError, match="no spacing"):
+            spacing(garbled)
+    with pytest.raises(MeasureError, match="weights"):
+        fit_line(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 2.0]), "a line", np.array([1.0, 0.0, 1.0]))

@@ -37,9 +37,18 @@ def test_sweep_grid(programming):
     sweep = programming.sweep()
     knees = [programming.il - programming.span / 10, programming.ir + programming.span / 10]
     print(programming.name, len(sweep), "points")
-    assert len(sweep) == {"150_250": 151, "50_350": 84}[programming.name]
+    assert len(sweep) == {"150_250": 63, "50_350": 48}[programming.name]
+    assert len(programming.grid()) == {"150_250": 151, "50_350": 84}[programming.name]
     assert all(np.min(abs(sweep - knee)) < 1e-12 for knee in knees)
     assert sweep[0] >= 0 and sweep[-1] == pytest.approx(programming.ir + programming.span / 2)
+    assert sweep[0] == programming.grid()[0] and all(np.min(abs(programming.grid() - point)) < 1e-12 for point in sweep)
+
+    # S/50 steps within S/5 of each knee, five times that elsewhere
+    steps = np.diff(sweep)
+    middle = (sweep[:-1] + sweep[1:]) / 2
+    near = (abs(middle - programming.il) < programming.span / 5) | (abs(middle - programming.ir) < programming.span / 5)
+    assert np.allclose(steps[near], programming.step)
+    assert np.all(steps[~near] <= 5 * programming.step + 1e-12) and np.any(steps[~near] > 4 * programming.step)
 
 
 @pytest.mark.parametrize("currents,message", [((100e-6, 250e-6, 250e-6), "below I_R"), ((100e-6, 300e-6, 250e-6), "below I_R"),

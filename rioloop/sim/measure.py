@@ -39,11 +39,24 @@ def read_table(path, columns):
     return np.array(table).reshape(-1, len(header))
 
 
-def fit_line(x, y, what):
-    """(slope, offset) of the least-squares line through the points."""
+def spacing(x):
+    """The stretch of the sweep that each point stands for: half the gaps to its neighbours, and the whole gap at
+    either end. On an even sweep every point has the step."""
+    x = np.asarray(x, dtype=float)
+    if len(x) < 2 or np.any(np.diff(x) <= 0):
+        raise MeasureError(f"a sweep of {len(x)} points that does not rise at every step has no spacing")
+    gaps = np.diff(x)
+    return np.concatenate([[gaps[0]], (gaps[:-1] + gaps[1:]) / 2, [gaps[-1]]])
+
+
+def fit_line(x, y, what, weights=None):
+    """(slope, offset) of the least-squares line through the points, each squared error weighted by weights
+    (the spacing of an uneven sweep, so that the fit reads the curve as an even sweep does)."""
     if len(x) < 2 or np.ptp(x) == 0:
         raise MeasureError(f"{what} has {len(x)} points, too few for a fitted line")
-    slope, offset = np.polyfit(x, y, 1)
+    if weights is not None and (len(weights) != len(x) or not np.all(np.asarray(weights) > 0)):
+        raise MeasureError(f"{what}: the weights are not one positive number a point")
+    slope, offset = np.polyfit(x, y, 1, w=None if weights is None else np.sqrt(weights))
     return slope, offset
 
 

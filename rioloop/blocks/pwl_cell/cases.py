@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, ideal
+from rioloop.blocks.pwl_cell.programming import COARSE, PROGRAMMINGS, ideal
 
 POINTS_UA = (0, 50, 100, 150, 200, 250, 300, 350, 400, 500)
 
@@ -22,7 +22,8 @@ def table():
         sweep = p.sweep()
         lines.append(f"| {p.name} | {p.ih * 1e6:g} | {p.il * 1e6:g} | {p.ir * 1e6:g} | {p.span * 1e6:g} | {p.slope:.4g} "
                      f"| {p.il * 1e6:g} | {p.ir * 1e6:g} | {p.ih * 1e6:g} for ix <= I_L | {p.ih * 1e6:g} for ix >= I_R "
-                     f"| {sweep[0] * 1e6:g} to {sweep[-1] * 1e6:g} in {p.step * 1e6:g}, {len(sweep)} points |")
+                     f"| {sweep[0] * 1e6:g} to {sweep[-1] * 1e6:g}, {len(sweep)} points: steps of {p.step * 1e6:g} within S/5 of "
+                     f"each knee, {p.step * COARSE * 1e6:g} elsewhere |")
     lines += ["", "Output currents at a few input currents, in uA:", "",
               "| ix (uA) | " + " | ".join(f"i1 {name} | i2 {name}" for name in PROGRAMMINGS) + " |",
               "|---" * (1 + 2 * len(PROGRAMMINGS)) + "|"]

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from rioloop.blocks.pwl_cell import design as design_file
-from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
+from rioloop.blocks.pwl_cell.programming import COARSE, PROGRAMMINGS
 from rioloop.sim.decks import BUILD, templates, write
 
 TEMPLATES = templates(Path(__file__).parent / "templates")
@@ -15,8 +15,12 @@ def cell_netlist(design):
 
 def dc_bench(design, programming):
     p = programming
+    points = p.sweep()
+    pairs = [f", {index}, {value:.12g}" for index, value in enumerate(points)]
+    pwl = ["".join(pairs[first:first + 6]) for first in range(0, len(pairs), 6)]
     return TEMPLATES.get_template("dc.sp.j2").render(
-        **design, bench=f"dc_{p.name}", ih=p.ih, il=p.il, ir=p.ir, start=p.start, stop=p.stop, step=p.step)
+        **design, bench=f"dc_{p.name}", ih=p.ih, il=p.il, ir=p.ir, step=p.step, coarse=p.step * COARSE, points=points,
+        pwl=pwl)
 
 
 def ac_bench(design, programming):

@@ -15,6 +15,9 @@ BREAK = "SG_BREAK"
 GATE = re.compile(r"(?i)^sg(__\w+)?$")
 SINK = re.compile(r"(?i)^e34(__\w+)?$")
 START_WINDOW_US = 20.0
+# The start-up transient prints every 5 ns but lets the integrator take steps of up to 50 ns once the outputs have
+# settled; without a ceiling of its own ngspice takes the print step as its largest step, 4,000 steps in the window.
+START_STEP_NS, START_CEILING_NS = 5.0, 50.0
 SETTLE_SHARE = 0.01
 
 
@@ -95,7 +98,10 @@ def settle_time(time, total, share=SETTLE_SHARE):
     return settled
 
 
-def _bench(header, cell, programming, ix, vdd, analysis):
+def _bench(header, cell, programming, ix, vdd, analysis, solver="klu"):
+    """The deck of one run; solver is "klu", or "default" for ngspice's own sparse solver."""
+    if solver not in ("klu", "default"):
+        raise LoopError(f"no solver {solver!r}")
     lines = ["* E34 holder bench", header, cell,
              f"vdd vdd 0 {'pwl(0 0 10n ' + str(vdd) + ')' if analysis == 'tran' else vdd}",
              *(f"i{name} vdd {name} {'pwl(0 0 10n ' + f'{value:g})' if analysis == 'tran' else f'{value:g}'}"
@@ -105,26 +111,37 @@ def _bench(header, cell, programming, ix, vdd, analysis):
              "xload1 load1 load1 vdd vdd sg13_hv_pmos w=400u l=1u ng=40",
              "xload2 load2 load2 vdd vdd sg13_hv_pmos w=400u l=1u ng=40"]
     if analysis == "ac":
-        # A 1e12 ohm shunt on every node (1.8 pA at VDD) lets the operating point converge on the extracted
-        # netlist at ff, 27 C, 1.8 V for 150/250 at the highest sink current, where it fails without one
-        # (e34_loop at commit 4bd059f plus the base wiring of its own). Its pole at SG lies below 1 Hz.
+        # A shunt on every node lets the operating point converge on the extracted netlist: 1e12 ohm (1.8 pA at
+        # VDD) was needed at ff, 27 C, 1.8 V for 150/250 at the highest sink current with ngspice's default
+        # solver (e34_loop at commit 4bd059f plus the base wiring of its own). KLU, which solves the wire
+        # network about twice as fast, takes 1e9 ohm (1.8 nA at VDD): with 1e12 ohm its first Newton step gave
+        # NaN at ss, 125 C, 1.62 V for 150/250 at ix = 0. Even so it failed 3 of the 108 AC runs of the sign-off
+        # run of commit 5a0b39a, which the default solver then solves (see _ngspice). With the 7.4 pF at SG, a
+        # 1e9 ohm shunt puts a pole near 20 Hz, five decades below the crossing.
         lines += ["xdut vdd 0 ih il ir ix i1 i2 sg sgb pwl_cell_loop",
                   "vtest sgb sg dc 0 ac 0", "itest 0 sgb dc 0 ac 0",
-                  ".options rshunt=1e12",
+                  ".options rshunt=1e9 klu" if solver == "klu" else ".options rshunt=1e12",
                   ".control", "set num_threads=1", "set wr_singlescale",
                   "alter vtest acmag=1", "ac dec 40 1k 10g", "wrdata voltage.txt v(sg) v(sgb) i(vtest)",
                   "alter vtest acmag=0", "alter itest acmag=1", "ac dec 40 1k 10g", "wrdata current.txt v(sg) v(sgb) i(vtest)",
                   ".endc"]
     else:
         # Gear integration, because the trapezoidal rule rings from point to point on the ammeter currents.
-        lines += ["xdut vdd 0 ih il ir ix i1 i2 pwl_cell",
+        lines += ["xdut vdd 0 ih il ir ix i1 i2 pwl_cell", ".options klu" if solver == "klu" else "*",
                   ".control", "set num_threads=1", "set wr_singlescale", "option method=gear",
-                  f"tran 5n {START_WINDOW_US:g}u uic", "wrdata start.txt i(vmeter1) i(vmeter2)", ".endc"]
+                  f"tran {START_STEP_NS:g}n {START_WINDOW_US:g}u 0 {START_CEILING_NS:g}n uic",
+                  "wrdata start.txt i(vmeter1) i(vmeter2)", ".endc"]
     return "\n".join(lines) + "\n.end\n"
 
 
-def _ngspice(folder, deck):
+def _ngspice(folder, deck, fallback=None):
+    """Run a deck; where it fails and a fallback deck is given (the same run on ngspice's default solver), run
+    that in its place, and fail only if both fail."""
     errors = ngspice.run_deck(folder, deck)
+    if errors and fallback is not None:
+        print(f"loop: KLU did not solve {Path(folder).name} ({errors[0]}); running it on ngspice's default solver",
+              flush=True)
+        errors = ngspice.run_deck(folder, fallback)
     if errors:
         raise LoopError(f"ngspice failed in {folder}: {errors}")
 
@@ -148,7 +165,7 @@ def measure(folder, header_path, netlist, vdd):
     for name, programming in PROGRAMMINGS.items():
         for ix in (programming.sweep()[0], programming.stop):
             place = Path(folder) / f"loop_{name}_{ix * 1e6:g}u"
-            _ngspice(place, _bench(header, broken, programming, ix, vdd, "ac"))
+            _ngspice(place, *(_bench(header, broken, programming, ix, vdd, "ac", solver) for solver in ("klu", "default")))
             frequency, voltage = _complex(place / "voltage.txt")
             _, current = _complex(place / "current.txt")
             # v(sg) is the driving side a, v(sgb) the load side b, and i(vtest) flows from sgb to sg
@@ -157,7 +174,8 @@ def measure(folder, header_path, netlist, vdd):
             print(f"loop: {name} at ix = {ix * 1e6:g} uA: {margin:.1f} degrees at {crossing / 1e6:.3g} MHz", flush=True)
             margins.append(margin)
         place = Path(folder) / f"start_{name}"
-        _ngspice(place, _bench(header, intact, programming, (programming.il + programming.ir) / 2, vdd, "tran"))
+        middle = (programming.il + programming.ir) / 2
+        _ngspice(place, *(_bench(header, intact, programming, middle, vdd, "tran", solver) for solver in ("klu", "default")))
         data = np.loadtxt(place / "start.txt")
         start = settle_time(data[:, 0], data[:, 1] + data[:, 2]) * 1e6
         print(f"loop: {name} starts in {start:.3g} us", flush=True)

@@ -8,15 +8,16 @@ from pathlib import Path
 import numpy as np
 
 from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, Programming
-from rioloop.sim.measure import GRID_TOLERANCE, MeasureError, crossing, fit_line, read_table
+from rioloop.sim.measure import GRID_TOLERANCE, MeasureError, crossing, fit_line, read_table, spacing
 
 COLUMNS = ("i1", "i2", "v(ix)", "v(xdut.c1)", "v(xdut.c2)", "v(xdut.e12)", "v(xdut.b1)", "v(xdut.b2)", "v(xdut.e34)")
 
 
-def read_sweep(path, programming):
-    """The sweep as {column: array}, from wrdata with wr_singlescale and wr_vecnames."""
+def read_sweep(path, programming, expected=None):
+    """The sweep as {column: array}, from wrdata with wr_singlescale and wr_vecnames, on the programming's sweep
+    points (or those given)."""
     data = read_table(path, COLUMNS)
-    expected = programming.sweep()
+    expected = programming.sweep() if expected is None else np.asarray(expected, dtype=float)
     if len(data) != len(expected) or not np.allclose(data[:, 0], expected, rtol=0, atol=programming.step * GRID_TOLERANCE):
         raise MeasureError(f"sweep file {path}: {len(data)} points, where the sweep of {programming.name} has {len(expected)} "
                            f"from {expected[0]:.4g} A to {expected[-1]:.4g} A")
@@ -26,10 +27,11 @@ def read_sweep(path, programming):
 def ramps(sweep, programming):
     """Fitted lines (slope, offset) of i1 and i2 between 10 and 90 percent of I_H."""
     found = {}
+    weights = spacing(sweep["ix"])
     for name in ("i1", "i2"):
         current = sweep[name]
         chosen = (current >= 0.1 * programming.ih) & (current <= 0.9 * programming.ih)
-        found[name] = fit_line(sweep["ix"][chosen], current[chosen], f"the ramp of {name}")
+        found[name] = fit_line(sweep["ix"][chosen], current[chosen], f"the ramp of {name}", weights[chosen])
     return found
 
 
@@ -48,10 +50,11 @@ def figures(sweep, programming):
     slope_error = max(abs(fitted["i1"][0] / (-p.slope) - 1), abs(fitted["i2"][0] / p.slope - 1)) * 100
 
     # breakpoints against the fitted plateau and off levels of the same output
-    levels = {("i1", "left"): fit_line(ix[left], i1[left], "the plateau of i1"),
-              ("i1", "right"): fit_line(ix[right], i1[right], "the off level of i1"),
-              ("i2", "left"): fit_line(ix[left], i2[left], "the off level of i2"),
-              ("i2", "right"): fit_line(ix[right], i2[right], "the plateau of i2")}
+    weights = spacing(ix)
+    levels = {("i1", "left"): fit_line(ix[left], i1[left], "the plateau of i1", weights[left]),
+              ("i1", "right"): fit_line(ix[right], i1[right], "the off level of i1", weights[right]),
+              ("i2", "left"): fit_line(ix[left], i2[left], "the off level of i2", weights[left]),
+              ("i2", "right"): fit_line(ix[right], i2[right], "the plateau of i2", weights[right])}
     shifts = {}
     for (name, side), level in levels.items():
         point = crossing(fitted[name], level, f"breakpoint {name} {side}")

@@ -9,6 +9,11 @@ class ProgrammingError(ValueError):
     pass
 
 
+# The DC sweep takes S/50 steps within KNEE_REACH * S of each knee and COARSE times that step elsewhere.
+KNEE_REACH = 0.2
+COARSE = 5
+
+
 @dataclass(frozen=True)
 class Programming:
     """Programming currents in amperes."""
@@ -50,9 +55,22 @@ class Programming:
         left = self.il - self.span / 10
         return max(0.0, round(left - np.floor(left / self.step + 1e-9) * self.step, 12))
 
-    def sweep(self):
+    def grid(self):
+        """Every point of the even grid of S/50 steps from start to stop."""
         count = int(np.floor((self.stop - self.start) / self.step + 1e-9)) + 1
         return np.round(self.start + self.step * np.arange(count), 12)
+
+    def sweep(self):
+        """The points of the DC bench: the grid's S/50 steps within S/5 of each knee, where the breakpoints, the
+        ramps' ends and the knees' figures lie, and every COARSE-th point of the grid elsewhere, with both ends.
+        The coarse points are counted from I_L - S/10, so they fall on the same places in every run."""
+        grid = self.grid()
+        index = np.round((grid - (self.il - self.span / 10)) / self.step).astype(int)
+        reach = KNEE_REACH * self.span + self.step * 1e-3
+        near = (np.abs(grid - self.il) <= reach) | (np.abs(grid - self.ir) <= reach)
+        ends = np.zeros(len(grid), dtype=bool)
+        ends[[0, -1]] = True
+        return grid[near | (index % COARSE == 0) | ends]
 
 
 # The two cases of Fig. 5 of the Iasi paper

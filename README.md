@@ -20,7 +20,7 @@ and this runs the tests:
 
     make test
 
-Both create the project's virtual environment (.venv) with Jinja2, NumPy, SciPy, Optuna, Matplotlib, the klayout module and pytest from PyPI. CI runs `.ci/run`, which installs what it needs, calls `make test`, then `make signoff`, and prints signoff/pending.
+Both create the project's virtual environment (.venv) with Jinja2, NumPy, SciPy, Optuna, Matplotlib, the klayout module and pytest from PyPI. CI runs `.ci/run`, which installs what it needs, calls `make test`, builds with `make benches layout-checks extract views`, signs off with `make signoff BUILT=1` (BUILT=1 signs off what was built without building it again), prints the time of each stage and prints signoff/pending.
 
 ## Sign-off
 

@@ -5,8 +5,8 @@ Both cases of Fig. 5 of the Iasi paper (section 3, the bipolar elementary circui
 
 | Programming | I_H (uA) | I_L (uA) | I_R (uA) | S (uA) | m | Left breakpoint (uA) | Right breakpoint (uA) | i1 plateau (uA) | i2 plateau (uA) | Sweep (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 150_250 | 100 | 150 | 250 | 100 | 1 | 150 | 250 | 100 for ix <= I_L | 100 for ix >= I_R | 0 to 300 in 2, 151 points |
-| 50_350 | 100 | 50 | 350 | 300 | 0.3333 | 50 | 350 | 100 for ix <= I_L | 100 for ix >= I_R | 2 to 500 in 6, 84 points |
+| 150_250 | 100 | 150 | 250 | 100 | 1 | 150 | 250 | 100 for ix <= I_L | 100 for ix >= I_R | 0 to 300, 63 points: steps of 2 within S/5 of each knee, 10 elsewhere |
+| 50_350 | 100 | 50 | 350 | 300 | 0.3333 | 50 | 350 | 100 for ix <= I_L | 100 for ix >= I_R | 2 to 500, 48 points: steps of 6 within S/5 of each knee, 30 elsewhere |
 
 Output currents at a few input currents, in uA:
 
