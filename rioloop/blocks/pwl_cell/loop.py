@@ -14,10 +14,11 @@ from rioloop.sim import ngspice
 BREAK = "SG_BREAK"
 GATE = re.compile(r"(?i)^sg(__\w+)?$")
 SINK = re.compile(r"(?i)^e34(__\w+)?$")
-START_WINDOW_US = 20.0
-# The start-up transient prints every 5 ns but lets the integrator take steps of up to 50 ns once the outputs have
-# settled; without a ceiling of its own ngspice takes the print step as its largest step, 4,000 steps in the window.
-START_STEP_NS, START_CEILING_NS = 5.0, 50.0
+# The start-up runs for 6 us, past the limit of 5 us, so that a start near the limit is still measured; a start
+# that settles only in the last tenth of the window fails. It used to run for 20 us, where the cell settles in
+# 0.2 us. A step ceiling of 50 ns in place of the default of 5 ns failed with "timestep too small" at tt, 125 C,
+# 1.62 V for 50/350, so the steps stay those of the 20 us run.
+START_WINDOW_US = 6.0
 SETTLE_SHARE = 0.01
 
 
@@ -129,7 +130,7 @@ def _bench(header, cell, programming, ix, vdd, analysis, solver="klu"):
         # Gear integration, because the trapezoidal rule rings from point to point on the ammeter currents.
         lines += ["xdut vdd 0 ih il ir ix i1 i2 pwl_cell", ".options klu" if solver == "klu" else "*",
                   ".control", "set num_threads=1", "set wr_singlescale", "option method=gear",
-                  f"tran {START_STEP_NS:g}n {START_WINDOW_US:g}u 0 {START_CEILING_NS:g}n uic",
+                  f"tran 5n {START_WINDOW_US:g}u uic",
                   "wrdata start.txt i(vmeter1) i(vmeter2)", ".endc"]
     return "\n".join(lines) + "\n.end\n"
 

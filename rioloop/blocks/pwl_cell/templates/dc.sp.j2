@@ -6,8 +6,7 @@
 
 * Allow 100 Newton steps per sweep point instead of 50, because the point after I_L swings NB by a few
 * hundred millivolts and failed to converge on the extracted netlist at ss, -40 C, 1.98 V with the default.
-* KLU solves the extracted netlist's thousands of wire resistors several times faster than the default solver.
-.options itl2=100 klu
+.options itl2=100
 
 * supply and programming currents
 vdd vdd 0 {vdd}
