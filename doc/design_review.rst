@@ -242,7 +242,9 @@ release 2 exists in the project yet, so none of these is covered.
      - The budget is kept in points. Points are cut where no figure reads them and the E34 loop bench is made four
        times cheaper, but no corner, sample or row is cut.
      - Points and CPU seconds of every bench in Bench run times, and the wall time of ``.ci/run`` on two cores.
-     - Not built yet.
+     - Partly met at commit ec7e62d: the DC benches sweep 7,437 points in place of 15,745, the E34 loop bench takes
+       443 CPU seconds in place of 2,110 (studies/bench_cost.py), and ``.ci/run`` took 1,416 s on two cores. The
+       CPU seconds of the DC, AC and pex benches were not measured, and the new cell benches are not built yet.
    * - R2-5 DAC output errors add up on a narrow span
      - At 250/300 uA, IR at +0.5% and IL at -0.5% widen the span by 2.75 uA, which is a slope error of 5.5% before
        the cell adds its own (hand calculation).

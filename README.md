@@ -66,6 +66,7 @@ The reports in doc/ are made outside CI, from a built tree (`make signoff` first
 | doc/crossing_study.md | `python -m rioloop crossing > doc/crossing_study.md` |
 | doc/verilog_a.md and views/pwl_cell.va | `python -m rioloop veriloga > doc/verilog_a.md` |
 | doc/sizing_benchmark.md | `python -m rioloop benchmark > doc/sizing_benchmark.md` |
+| doc/bench_timing.md (written by hand) | `python studies/bench_cost.py RUN_FOLDER OUT SCRIPT` for the CPU seconds of a bench, and `python studies/compare_runs.py BEFORE AFTER` for the change of every figure between two sign-off runs, with PYTHONPATH set to the repository |
 | design/pwl_cell.toml | `python -m rioloop size`, the sizing search |
 | doc/extraction.md, capacitance per net | `python -m rioloop.extract.capacitance build/pex/pwl_cell.spice build/extracted/pwl_cell.spice`, with Magic's netlist made as the extraction note says |
 

@@ -6,7 +6,11 @@ The E34 node is held by a flipped voltage follower. The follower (holder_followe
 
 The e34_loop bench (`python -m rioloop.blocks.pwl_cell.loop`, a command bench of signoff) breaks the loop at the shunt gate in the netlist that signoff simulates. It moves the gate of every sg13_hv_nmos with its gate on SG and a terminal on E34 to a new node, and runs two AC analyses: one with a 1 V source in series at the break and one with a 1 A source into the shunt-gate side. From the two runs it solves the driving side's gain and output impedance and the load's admittance, and gives the loop gain with the break closed. This is checked in tests/test_loop.py on a two-pole loop of known gain, where it matches the analytic loop gain to 0.1% and the hand formula of the phase margin to 0.5 degrees. The bench does this at the lowest and the highest ix of each programming, which are the two ends of the sink current, and prints the worst margin.
 
-The start-up half of the bench ramps the supply and all programming currents from zero in 10 ns, with ix at mid-ramp, and runs a 20 us transient from zero initial conditions with Gear integration. It prints the time after which i1 + i2 stays within 1% of its final value, the slower of the two programmings.
+The start-up half of the bench ramps the supply and all programming currents from zero in 10 ns, with ix at mid-ramp, and runs a 6 us transient from zero initial conditions with Gear integration. It prints the time after which i1 + i2 stays within 1% of its final value, the slower of the two programmings. A start that settles only in the last tenth of the window fails the bench, so a start up to 5.4 us is measured and any later one fails the row, whose limit is 5 us.
+
+### Cost
+
+Until commit 57fb6a2 the start-up ran for 20 us, where the cell settles in 0.1 to 0.2 us, and took about 24 CPU seconds of the 78 that the bench spent at a corner. The bench now runs on ngspice's KLU solver, which solves the extracted wire network two to three times faster than the default sparse solver. KLU does not solve every run: with the shunt of 1e12 ohm that the AC runs had, its first Newton step gave NaN at ss, 125 C, 1.62 V, so the AC runs take a shunt of 1e9 ohm (its pole with the 7.4 pF at SG lies near 20 Hz), and even so 3 of the 108 AC runs over the 27 corners failed on KLU. A run that KLU fails is run again on the default solver with the deck of the earlier bench, and the bench prints a line that says so. Two shortcuts were tried and dropped: a step ceiling of 50 ns on the start-up failed with "timestep too small" at tt, 125 C, 1.62 V for 50/350, and KLU in the DC benches failed the first operating point of 14 DC runs of a sign-off run, which signoff can't run again. The CPU seconds before and after are in doc/bench_timing.md.
 
 ## Results
 
