@@ -35,3 +35,5 @@ With g(E34) taken as the follower's gm, the two-pole loop is T = gm_s gm_f / ((g
 | 50/350, ix = 500 uA | 3.57 | 0.32 | 7.42 | 0.77 | 76.5 | 52.6 | 40.8 | 65.8 |
 
 The hand formula puts the unity crossing 1.2 to 1.45 times above the bench's and follows its order over the four cases, so it would catch a factor of 2 in either gm or C. Its margins are 13 to 25 degrees lower than the bench's. The formula leaves out the follower's body transconductance and the output conductances that load E34, which move the second pole up, so it is pessimistic, and the bench's figure is the one that signoff judges.
+
+The same command on the extraction of commit 5a0b39a, whose C_E34 is 0.658 pF after the extractor's shielding fix, gives margins of 54.9, 61.7, 49.3 and 45.4 degrees for the four cases at ff, -40 C, 1.98 V, with unity crossings of 54.4, 41.8, 66.8 and 76.6 MHz. The bench of commit ec7e62d gives a worst margin of 67.29 degrees at that point (studies/bench_cost.py on the sign-off run of commit 5a0b39a). The hand formula stays below the bench, as before.
