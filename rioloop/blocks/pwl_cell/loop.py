@@ -147,6 +147,11 @@ def _ngspice(folder, deck, fallback=None):
         raise LoopError(f"ngspice failed in {folder}: {errors}")
 
 
+def _solve(folder, *bench):
+    """Run the deck of _bench(*bench) on KLU, with the same deck on the default solver where KLU fails."""
+    _ngspice(folder, _bench(*bench, "klu"), _bench(*bench, "default"))
+
+
 def _complex(path):
     try:
         data = np.loadtxt(path)
@@ -166,7 +171,7 @@ def measure(folder, header_path, netlist, vdd):
     for name, programming in PROGRAMMINGS.items():
         for ix in (programming.sweep()[0], programming.stop):
             place = Path(folder) / f"loop_{name}_{ix * 1e6:g}u"
-            _ngspice(place, *(_bench(header, broken, programming, ix, vdd, "ac", solver) for solver in ("klu", "default")))
+            _solve(place, header, broken, programming, ix, vdd, "ac")
             frequency, voltage = _complex(place / "voltage.txt")
             _, current = _complex(place / "current.txt")
             # v(sg) is the driving side a, v(sgb) the load side b, and i(vtest) flows from sgb to sg
@@ -175,8 +180,7 @@ def measure(folder, header_path, netlist, vdd):
             print(f"loop: {name} at ix = {ix * 1e6:g} uA: {margin:.1f} degrees at {crossing / 1e6:.3g} MHz", flush=True)
             margins.append(margin)
         place = Path(folder) / f"start_{name}"
-        middle = (programming.il + programming.ir) / 2
-        _ngspice(place, *(_bench(header, intact, programming, middle, vdd, "tran", solver) for solver in ("klu", "default")))
+        _solve(place, header, intact, programming, (programming.il + programming.ir) / 2, vdd, "tran")
         data = np.loadtxt(place / "start.txt")
         start = settle_time(data[:, 0], data[:, 1] + data[:, 2]) * 1e6
         print(f"loop: {name} starts in {start:.3g} us", flush=True)
