@@ -17,7 +17,7 @@ def main(argv=None):
                        ("benches", "render a block's testbenches into build/benches")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--block", default="pwl_cell", help="the block, a package of rioloop.blocks")
-    commands.add_parser("cases", help="print the table of the paper's two programmings")
+    commands.add_parser("cases", help="print the table of the benches' programmings")
     commands.add_parser("time", help="time one single-thread run of each DC bench at three corners")
     size = commands.add_parser("size", help="size the cell: a model proposal, then an Optuna search with ngspice")
     size.add_argument("--trials", type=int, default=20)

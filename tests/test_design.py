@@ -28,7 +28,7 @@ def test_netlist_has_every_unit_and_no_multiplier(sizes):
         print(transistor, count, "units")
         assert count == units
     assert not re.search(r"(?im)^x.*\bm\s*=", text)
-    assert re.search(r"(?m)^\.subckt pwl_cell VDD VSS IH IL IR IX I1 I2$", text)
+    assert re.search(r"(?m)^\.subckt pwl_cell VDD VSS IB IH IL IR IX I1 I2$", text)
 
 
 def test_netlist_has_no_ideal_element(sizes):

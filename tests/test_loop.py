@@ -132,7 +132,7 @@ def test_settle_time_at_the_end_of_its_window():
 
 # the whole bench on wrdata files written by a stand-in for ngspice
 
-SHUNT_CELL = (".subckt pwl_cell VDD VSS IH IL IR IX I1 I2\nxshunt E34 SG VSS VSS sg13_hv_nmos w=1u l=1u ng=1\n"
+SHUNT_CELL = (".subckt pwl_cell VDD VSS IB IH IL IR IX I1 I2\nxshunt E34 SG VSS VSS sg13_hv_nmos w=1u l=1u ng=1\n"
               "xfollower SG VREF E34 VSS sg13_hv_nmos w=1u l=1u ng=1\n.ends\n")
 FREQUENCY = np.logspace(3, 10, 281)
 
@@ -169,8 +169,8 @@ def bench_files(second_poles, starts_us, garbled=False):
     return run
 
 
-@pytest.mark.parametrize("second_poles,starts_us", [((10e6, 20e6, 40e6, 80e6), (0.4, 0.2)),
-                                                    ((80e6, 40e6, 20e6, 10e6), (0.2, 0.4))])
+@pytest.mark.parametrize("second_poles,starts_us", [((10e6, 20e6, 40e6, 80e6, 160e6, 320e6), (0.4, 0.2, 0.3)),
+                                                    ((320e6, 160e6, 80e6, 40e6, 20e6, 10e6), (0.2, 0.3, 0.4))])
 def test_worst_margin_and_slowest_start_in_both_orders(tmp_path, monkeypatch, second_poles, starts_us):
     (tmp_path / "header.sp").write_text("* header\n")
     (tmp_path / "cell.spice").write_text(SHUNT_CELL)
@@ -197,7 +197,7 @@ def test_garbled_wrdata_file_fails(tmp_path, monkeypatch, capsys):
 
 def test_break_needs_the_shunt(tmp_path):
     netlist = tmp_path / "cell.spice"
-    netlist.write_text(".subckt pwl_cell VDD VSS IH IL IR IX I1 I2\nxm E34 X VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n")
+    netlist.write_text(".subckt pwl_cell VDD VSS IB IH IL IR IX I1 I2\nxm E34 X VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n")
     with pytest.raises(LoopError, match="can't be broken"):
         loop.broken_cell(netlist)
     netlist.write_text("* nothing\n")
@@ -207,7 +207,7 @@ def test_break_needs_the_shunt(tmp_path):
 
 def test_break_moves_only_the_shunt_gate(tmp_path):
     netlist = tmp_path / "cell.spice"
-    netlist.write_text(".subckt pwl_cell VDD VSS IH IL IR IX I1 I2\nxshunt E34 SG VSS VSS sg13_hv_nmos w=1u l=1u ng=1\n"
+    netlist.write_text(".subckt pwl_cell VDD VSS IB IH IL IR IX I1 I2\nxshunt E34 SG VSS VSS sg13_hv_nmos w=1u l=1u ng=1\n"
                        "xfollower SG VREF E34 VSS sg13_hv_nmos w=1u l=1u ng=1\n.ends\n")
     text, moved = loop.broken_cell(netlist)
     print(text)

@@ -6,7 +6,7 @@ import pytest
 from rioloop.blocks.pwl_cell import measure
 from rioloop.blocks.pwl_cell.measure import MeasureError, figures, read_sweep
 from rioloop.sim.measure import fit_line, spacing
-from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, ideal
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, ideal, parse
 
 from conftest import CASES, sweep_of, write_sweep
 
@@ -311,3 +311,22 @@ def test_spacing():
             spacing(garbled)
     with pytest.raises(MeasureError, match="weights"):
         fit_line(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 2.0]), "a line", np.array([1.0, 0.0, 1.0]))
+
+
+def test_programming_named_by_its_currents(tmp_path, capsys):
+    programming = parse("ih120_100_200")
+    path = write_sweep(tmp_path / "dc.txt", sweep_of(programming))
+    assert measure.main(["ih120_100_200", "--sweep", str(path)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    found = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(found["slope_error_pct"]) < 1e-9 and float(found["plateau_error_pct"]) < 1e-9
+
+
+@pytest.mark.parametrize("name", ["ih40_150_250", "130_170", "250_150", "150-250"])
+def test_programming_outside_the_ranges_fails(tmp_path, capsys, name):
+    path = write_sweep(tmp_path / "dc.txt", sweep_of(PROGRAMMINGS["150_250"]))
+    assert measure.main([name, "--sweep", str(path)]) == 2
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert "rioloop.blocks.pwl_cell.measure:" in printed.err and "slope_error_pct" not in printed.out

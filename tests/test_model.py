@@ -6,7 +6,7 @@ import pytest
 from rioloop import ROOT
 from rioloop.blocks.pwl_cell import cases
 from rioloop.blocks.pwl_cell.model import translinear
-from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, Programming, ProgrammingError, ideal, rectified
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, Programming, ProgrammingError, ideal, parse, rectified
 
 
 def test_paper_cases_by_hand():
@@ -37,8 +37,8 @@ def test_sweep_grid(programming):
     sweep = programming.sweep()
     knees = [programming.il - programming.span / 10, programming.ir + programming.span / 10]
     print(programming.name, len(sweep), "points")
-    assert len(sweep) == {"150_250": 63, "50_350": 48}[programming.name]
-    assert len(programming.grid()) == {"150_250": 151, "50_350": 84}[programming.name]
+    assert len(sweep) == {"150_250": 63, "50_350": 48, "ih50_150_250": 63, "ih150_150_250": 63}[programming.name]
+    assert len(programming.grid()) == {"150_250": 151, "50_350": 84, "ih50_150_250": 151, "ih150_150_250": 151}[programming.name]
     assert all(np.min(abs(sweep - knee)) < 1e-12 for knee in knees)
     assert sweep[0] >= 0 and sweep[-1] == pytest.approx(programming.ir + programming.span / 2)
     assert sweep[0] == programming.grid()[0] and all(np.min(abs(programming.grid() - point)) < 1e-12 for point in sweep)
@@ -57,6 +57,27 @@ def test_sweep_grid(programming):
 def test_wrong_programming(currents, message):
     with pytest.raises(ProgrammingError, match=message):
         Programming("wrong", *currents)
+
+
+@pytest.mark.parametrize("name,message", [("ih40_150_250", "I_H of 40 uA lies outside"), ("ih150.1_150_250", "I_H of 150.1 uA"),
+                                          ("ih49.9_150_250", "I_H of 49.9 uA"), ("49.9_150", "I_L of 49.9 uA"),
+                                          ("250.1_350", "I_L of 250.1 uA"), ("100_149.9", "I_R of 149.9 uA"),
+                                          ("100_350.1", "I_R of 350.1 uA"), ("130_170", "span I_R - I_L of 40 uA"),
+                                          ("200_249.9", "span"), ("250_250", "below I_R"), ("300_250", "below I_R"),
+                                          ("ih_150_250", "names no programming"), ("", "names no programming")])
+def test_programming_outside_the_ranges(name, message):
+    with pytest.raises(ProgrammingError, match=message):
+        parse(name)
+    print(name, "refused")
+
+
+@pytest.mark.parametrize("name,currents", [("ih50_50_150", (50e-6, 50e-6, 150e-6)), ("ih150_250_350", (150e-6, 250e-6, 350e-6)),
+                                           ("200_250", (100e-6, 200e-6, 250e-6)), ("ih120_100_200", (120e-6, 100e-6, 200e-6)),
+                                           ("150_250", (100e-6, 150e-6, 250e-6))])
+def test_programming_at_the_ends_of_the_ranges(name, currents):
+    programming = parse(name)
+    print(name, programming)
+    assert (programming.ih, programming.il, programming.ir) == pytest.approx(currents, abs=1e-15)
 
 
 def test_negative_input():

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from rioloop import ROOT
-from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
+from rioloop.blocks.pwl_cell.programming import IB, PROGRAMMINGS
 from rioloop.sim import ngspice
 
 # An output holds while its current stays within this share of I_H of its value at the nominal load.
@@ -60,12 +60,12 @@ def _body(programming, output, ix, vdd, netlist_name):
     return "\n".join([
         f".include {netlist_name}",
         "vdd vdd 0 {vdd}",
-        f"iih vdd ih {programming.ih * 1e6:g}u", f"iil vdd il {programming.il * 1e6:g}u",
+        f"iib vdd ib {IB * 1e6:g}u", f"iih vdd ih {programming.ih * 1e6:g}u", f"iil vdd il {programming.il * 1e6:g}u",
         f"iir vdd ir {programming.ir * 1e6:g}u", f"iix ix 0 {ix * 1e6:g}u",
         f"vmeter{other} load{other} i{other} 0",
         f"xload{other} load{other} load{other} vdd vdd sg13_hv_pmos w=400u l=1u ng=40",
         f"vpin{output} pin{output} 0 {vdd:g}", f"vmeter{output} pin{output} i{output} 0",
-        "xdut vdd 0 ih il ir ix i1 i2 pwl_cell",
+        "xdut vdd 0 ib ih il ir ix i1 i2 pwl_cell",
         ".control", "set num_threads=1", "set wr_singlescale",
         f"dc vpin{output} {vdd:g} 0 -{STEP_V:g}",
         f"let iout = i(vmeter{output})",

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from rioloop.blocks.pwl_cell import design as design_file
-from rioloop.blocks.pwl_cell.programming import COARSE, PROGRAMMINGS
+from rioloop.blocks.pwl_cell.programming import COARSE, IB, PROGRAMMINGS
 from rioloop.sim.decks import BUILD, templates, write
 
 TEMPLATES = templates(Path(__file__).parent / "templates")
@@ -19,13 +19,13 @@ def dc_bench(design, programming):
     pairs = [f", {index}, {value:.12g}" for index, value in enumerate(points)]
     pwl = ["".join(pairs[first:first + 6]) for first in range(0, len(pairs), 6)]
     return TEMPLATES.get_template("dc.sp.j2").render(
-        **design, bench=f"dc_{p.name}", ih=p.ih, il=p.il, ir=p.ir, step=p.step, coarse=p.step * COARSE, points=points,
+        **design, bench=f"dc_{p.name}", ib=IB, ih=p.ih, il=p.il, ir=p.ir, step=p.step, coarse=p.step * COARSE, points=points,
         pwl=pwl)
 
 
 def ac_bench(design, programming):
     p = programming
-    return TEMPLATES.get_template("ac.sp.j2").render(**design, ih=p.ih, il=p.il, ir=p.ir, ix=(p.il + p.ir) / 2)
+    return TEMPLATES.get_template("ac.sp.j2").render(**design, ib=IB, ih=p.ih, il=p.il, ir=p.ir, ix=(p.il + p.ir) / 2)
 
 
 def render_netlist(design=None, build=BUILD):

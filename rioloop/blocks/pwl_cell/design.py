@@ -8,7 +8,7 @@ from rioloop.blocks.pwl_cell import DESIGN, MIRRORS
 MOS = ("ix_diode", "ix_copy_a", "ix_copy_b", "ix_cascode_b", "ix_keeper",
        "ir_diode", "ir_diode_cascode", "ir_copy", "ir_copy_cascode",
        "il_diode", "il_diode_cascode", "il_copy", "il_copy_cascode",
-       "ih_diode", "ih_diode_cascode", "ih_tail", "ih_bias_n", "ih_bias_p",
+       "ih_diode", "ih_diode_cascode", "ih_tail", "ib_diode", "ib_bias_n", "ib_bias_p",
        "rect_a_diode", "rect_a_copy",
        "rect_b_diode", "rect_b_diode_cascode", "rect_b_copy", "rect_b_copy_cascode",
        "turn_diode", "turn_copy", "out_cascode",

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
+from rioloop.blocks.pwl_cell.programming import IB, LOOP
 from rioloop.sim import ngspice
 
 BREAK = "SG_BREAK"
@@ -106,7 +106,7 @@ def _bench(header, cell, programming, ix, vdd, analysis, solver="klu"):
     lines = ["* E34 holder bench", header, cell,
              f"vdd vdd 0 {'pwl(0 0 10n ' + str(vdd) + ')' if analysis == 'tran' else vdd}",
              *(f"i{name} vdd {name} {'pwl(0 0 10n ' + f'{value:g})' if analysis == 'tran' else f'{value:g}'}"
-               for name, value in (("ih", programming.ih), ("il", programming.il), ("ir", programming.ir))),
+               for name, value in (("ib", IB), ("ih", programming.ih), ("il", programming.il), ("ir", programming.ir))),
              f"iix ix 0 {'pwl(0 0 10n ' + f'{ix:g})' if analysis == 'tran' else f'{ix:g}'}",
              "vmeter1 load1 i1 0", "vmeter2 load2 i2 0",
              "xload1 load1 load1 vdd vdd sg13_hv_pmos w=400u l=1u ng=40",
@@ -119,7 +119,7 @@ def _bench(header, cell, programming, ix, vdd, analysis, solver="klu"):
         # NaN at ss, 125 C, 1.62 V for 150/250 at ix = 0. Even so it failed 3 of the 108 AC runs of the sign-off
         # run of commit 5a0b39a, which the default solver then solves (see _ngspice). With the 7.4 pF at SG, a
         # 1e9 ohm shunt puts a pole near 20 Hz, five decades below the crossing.
-        lines += ["xdut vdd 0 ih il ir ix i1 i2 sg sgb pwl_cell_loop",
+        lines += ["xdut vdd 0 ib ih il ir ix i1 i2 sg sgb pwl_cell_loop",
                   "vtest sgb sg dc 0 ac 0", "itest 0 sgb dc 0 ac 0",
                   ".options rshunt=1e9 klu" if solver == "klu" else ".options rshunt=1e12",
                   ".control", "set num_threads=1", "set wr_singlescale",
@@ -128,7 +128,7 @@ def _bench(header, cell, programming, ix, vdd, analysis, solver="klu"):
                   ".endc"]
     else:
         # Gear integration, because the trapezoidal rule rings from point to point on the ammeter currents.
-        lines += ["xdut vdd 0 ih il ir ix i1 i2 pwl_cell", ".options klu" if solver == "klu" else "*",
+        lines += ["xdut vdd 0 ib ih il ir ix i1 i2 pwl_cell", ".options klu" if solver == "klu" else "*",
                   ".control", "set num_threads=1", "set wr_singlescale", "option method=gear",
                   f"tran 5n {START_WINDOW_US:g}u uic",
                   "wrdata start.txt i(vmeter1) i(vmeter2)", ".endc"]
@@ -163,12 +163,12 @@ def _complex(path):
 
 
 def measure(folder, header_path, netlist, vdd):
-    """Worst phase margin over both programmings at their largest sink currents, and the slowest start."""
+    """Worst phase margin over the loop programmings at their largest sink currents, and the slowest start."""
     header = Path(header_path).read_text()
     broken, _ = broken_cell(netlist)
     intact = Path(netlist).read_text()
     margins, starts = [], []
-    for name, programming in PROGRAMMINGS.items():
+    for name, programming in LOOP.items():
         for ix in (programming.sweep()[0], programming.stop):
             place = Path(folder) / f"loop_{name}_{ix * 1e6:g}u"
             _solve(place, header, broken, programming, ix, vdd, "ac")
@@ -235,7 +235,7 @@ def hand_margin(design, corner, programming, ix, netlist):
     model = CellModel(design, tables_for(design, corner), corner.vdd)
     point = model.sweep(programming, np.array([ix]))
     vdd = corner.vdd
-    _, vref, pb, _ = model.biases(programming.ih)
+    _, _, vref, pb, _ = model.biases(programming.ih)
     e34 = float(point["v(xdut.e34)"][0])
     follower = float(model.mos("holder_bias_copy", vdd - pb, vdd - 0.7))
     step = 1e-3

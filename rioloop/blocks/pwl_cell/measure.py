@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, Programming
+from rioloop.blocks.pwl_cell.programming import Programming, ProgrammingError, parse
 from rioloop.sim.measure import GRID_TOLERANCE, MeasureError, crossing, fit_line, read_table, spacing
 
 COLUMNS = ("i1", "i2", "v(ix)", "v(xdut.c1)", "v(xdut.c2)", "v(xdut.e12)", "v(xdut.b1)", "v(xdut.b2)", "v(xdut.e34)")
@@ -79,12 +79,16 @@ def figures(sweep, programming):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rioloop.blocks.pwl_cell.measure", description="print the figures of a DC sweep")
-    parser.add_argument("programming", choices=sorted(PROGRAMMINGS))
+    parser.add_argument("programming", help="a bench's programming, L_R or ihH_L_R in uA (150_250, ih50_150_250)")
     parser.add_argument("--sweep", help="wrdata file; default $SIGNOFF_DIR/dc.txt")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = Path(args.sweep) if args.sweep else Path(folder) / "dc.txt"
-    programming: Programming = PROGRAMMINGS[args.programming]
+    try:
+        programming: Programming = parse(args.programming)
+    except ProgrammingError as error:
+        print(f"rioloop.blocks.pwl_cell.measure: {error}", file=sys.stderr)
+        return 2
     try:
         found = figures(read_sweep(path, programming), programming)
     except MeasureError as error:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from rioloop.blocks.pwl_cell import LIMITS
 from rioloop.blocks.pwl_cell.model import SHIFTS, predict_mismatch
-from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, RELEASE1
 from rioloop.sim import ngspice
 from rioloop.views import report
 
@@ -70,7 +70,8 @@ def document(runs, model_samples=200, model_seed=1, design=None):
              "|---|---|---|" + "---|" * len(runs) + "---|"]
     misses = []
     largest = measured[-1][1]
-    for name, programming in PROGRAMMINGS.items():
+    for name in RELEASE1:
+        programming = PROGRAMMINGS[name]
         model = predict_mismatch(design, typical, programming, model_samples, model_seed)
         for shift in SHIFTS:
             key = (name, shift)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from rioloop.blocks.pwl_cell.programming import ProgrammingError
+from rioloop.blocks.pwl_cell.programming import IB, ProgrammingError
 
 
 # Error terms of the translinear core
@@ -129,21 +129,21 @@ class CellModel:
         inner = bisect(lambda d: self.mos(name, gate, d) - self.mos(cascode, vref - d, top - d, d), 0.0, np.maximum(np.minimum(top, vref), 1e-3))
         return self.mos(name, gate, inner)
 
-    def biases(self, ih):
-        """Gate of the IH mirror, VREF, the holder bias gate PB and the PMOS cascode gate VBP."""
-        vdd, vref = self.vdd, 1.0
-        for _ in range(4):
-            gate, _ = self.cascoded_diode("ih_diode", ih, vref)
-            pb = bisect(lambda v: self.mos("ih_bias_n", gate, v) - self.mos("holder_bias_diode", vdd - v, vdd - v), 0.0, vdd)
+    def biases(self, ih, ib=IB):
+        """Gates of the IH and IB mirrors, VREF, the holder bias gate PB and the PMOS cascode gate VBP."""
+        vdd = self.vdd
+        gate_b = self.diode_voltage("ib_diode", ib)
+        pb = bisect(lambda v: self.mos("ib_bias_n", gate_b, v) - self.mos("holder_bias_diode", vdd - v, vdd - v), 0.0, vdd)
 
-            def reference(v):
-                current = self.mos("holder_reference_copy", vdd - pb, vdd - v)
-                top = current * self.tables.resistor_ohm
-                return self.mos("holder_replica", v - top, v - top, top) - current
+        def reference(v):
+            current = self.mos("holder_reference_copy", vdd - pb, vdd - v)
+            top = current * self.tables.resistor_ohm
+            return self.mos("holder_replica", v - top, v - top, top) - current
 
-            vref = float(bisect(reference, 0.0, vdd))
-        vbp = bisect(lambda v: self.mos("ih_bias_p", gate, v) - self.mos("cascode_bias_p", vdd - v, vdd - v), 0.0, vdd)
-        return float(gate), vref, float(pb), float(vbp)
+        vref = float(bisect(reference, 0.0, vdd))
+        gate_h, _ = self.cascoded_diode("ih_diode", ih, vref)
+        vbp = bisect(lambda v: self.mos("ib_bias_p", gate_b, v) - self.mos("cascode_bias_p", vdd - v, vdd - v), 0.0, vdd)
+        return float(gate_h), float(gate_b), vref, float(pb), float(vbp)
 
     def sweep(self, programming, ix=None, passes=4):
         """Predicted sweep in the columns that rioloop.blocks.pwl_cell.measure reads."""
@@ -151,10 +151,10 @@ class CellModel:
         ix = p.sweep() if ix is None else np.asarray(ix, dtype=float)
         area = self.sample.area
         hbt = self.tables.hbt
-        gate_h, vref, pb, vbp = self.biases(p.ih)
+        gate_h, gate_b, vref, pb, vbp = self.biases(p.ih)
 
         # input mirrors; the keeper sinks a little current from IX at every point
-        keeper = lambda v: self.mos("ix_keeper", gate_h, vdd - v)
+        keeper = lambda v: self.mos("ix_keeper", gate_b, vdd - v)
         gate_x = bisect(lambda v: self.mos("ix_diode", v, v) - ix - keeper(v), 0.0, vdd)
         cascoded = self.design["cell"]["matching"] == "cascode"
         if cascoded:

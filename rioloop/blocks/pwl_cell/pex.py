@@ -7,7 +7,7 @@ from pathlib import Path
 
 from rioloop import ROOT
 from rioloop.blocks.pwl_cell import decks, design as design_file, measure
-from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, RELEASE1
 from rioloop.sim import ngspice
 
 SCHEMATIC = ROOT / "build" / "netlist" / "pwl_cell.spice"
@@ -20,7 +20,8 @@ class PexError(RuntimeError):
 def slope_delta(extracted_sweeps, schematic_sweeps):
     """Worst abs(extracted slope / schematic slope - 1) x 100 over i1, i2 and every programming given."""
     worst = 0.0
-    for name, programming in PROGRAMMINGS.items():
+    for name in RELEASE1:
+        programming = PROGRAMMINGS[name]
         if name not in extracted_sweeps or name not in schematic_sweeps:
             raise PexError(f"programming {name} has no sweep of both netlists")
         extracted = measure.ramps(extracted_sweeps[name], programming)
@@ -49,7 +50,8 @@ def run(folder, header_path, extracted, schematic=SCHEMATIC, vdd=1.8):
     for label, netlist in (("extracted", extracted), ("schematic", schematic)):
         if not Path(netlist).is_file():
             raise PexError(f"netlist {netlist} does not exist")
-        for name, programming in PROGRAMMINGS.items():
+        for name in RELEASE1:
+            programming = PROGRAMMINGS[name]
             place = Path(folder) / f"{label}_{name}"
             body = ngspice.strip_title(decks.dc_bench(design, programming))
             print(f"pex: {label} netlist, {name}", flush=True)

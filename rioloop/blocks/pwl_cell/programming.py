@@ -1,5 +1,6 @@
 """Programmings of the cell: the currents I_H, I_L and I_R, the sweep of ix and the ideal outputs"""
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -8,6 +9,13 @@ import numpy as np
 class ProgrammingError(ValueError):
     pass
 
+
+# Ranges of the programming currents and the fixed bias current of the IB pin, in amperes
+RANGES = {"ih": (50e-6, 150e-6), "il": (50e-6, 250e-6), "ir": (150e-6, 350e-6)}
+LABELS = {"ih": "I_H", "il": "I_L", "ir": "I_R"}
+MIN_SPAN = 50e-6
+RANGE_TOLERANCE = 1e-12
+IB = 37.5e-6
 
 # The DC sweep takes S/50 steps within KNEE_REACH * S of each knee and COARSE times that step elsewhere.
 KNEE_REACH = 0.2
@@ -32,6 +40,14 @@ class Programming:
             raise ProgrammingError(f"{self.name}: I_H must be above 0 A")
         if self.il >= self.ir:
             raise ProgrammingError(f"{self.name}: I_L ({self.il:g} A) must lie below I_R ({self.ir:g} A)")
+        for key, (low, high) in RANGES.items():
+            value = getattr(self, key)
+            if not low - RANGE_TOLERANCE <= value <= high + RANGE_TOLERANCE:
+                raise ProgrammingError(f"{self.name}: {LABELS[key]} of {value * 1e6:g} uA lies outside the range of "
+                                       f"{low * 1e6:g} to {high * 1e6:g} uA")
+        if self.span < MIN_SPAN - RANGE_TOLERANCE:
+            raise ProgrammingError(f"{self.name}: the span I_R - I_L of {self.span * 1e6:g} uA is below "
+                                   f"{MIN_SPAN * 1e6:g} uA")
 
     @property
     def span(self):
@@ -73,11 +89,28 @@ class Programming:
         return grid[near | (index % COARSE == 0) | ends]
 
 
-# The two cases of Fig. 5 of the Iasi paper
+# The two cases of Fig. 5 of the Iasi paper at I_H = 100 uA, then the ends of the I_H range
 PROGRAMMINGS = {
     "150_250": Programming("150_250", 100e-6, 150e-6, 250e-6),
     "50_350": Programming("50_350", 100e-6, 50e-6, 350e-6),
+    "ih50_150_250": Programming("ih50_150_250", 50e-6, 150e-6, 250e-6),
+    "ih150_150_250": Programming("ih150_150_250", 150e-6, 150e-6, 250e-6),
 }
+RELEASE1 = ("150_250", "50_350")
+
+# The E34 loop bench runs the release 1 cases and the highest sink current at the top of the I_H range
+LOOP = {name: PROGRAMMINGS[name] for name in RELEASE1} | {"ih150_50_350": Programming("ih150_50_350", 150e-6, 50e-6, 350e-6)}
+
+
+def parse(name):
+    """The programming named as the benches name theirs: L_R in uA at I_H = 100 uA, or ihH_L_R."""
+    if name in PROGRAMMINGS:
+        return PROGRAMMINGS[name]
+    match = re.fullmatch(r"(?:ih(\d+(?:\.\d+)?)_)?(\d+(?:\.\d+)?)_(\d+(?:\.\d+)?)", name)
+    if not match:
+        raise ProgrammingError(f"{name!r} names no programming: write L_R or ihH_L_R in uA, for example ih120_100_200")
+    ih, il, ir = (float(value) / 1e6 if value else 100e-6 for value in match.groups())
+    return Programming(name, ih, il, ir)
 
 
 def ideal(ix, programming):

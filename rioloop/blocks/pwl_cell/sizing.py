@@ -12,7 +12,7 @@ import numpy as np
 from rioloop import ROOT, git_revision
 from rioloop.blocks.pwl_cell import LIMITS, decks, design as design_file, measure
 from rioloop.blocks.pwl_cell.model import SHIFTS, tables_for
-from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, RELEASE1
 from rioloop.sim import ngspice
 
 
@@ -187,7 +187,7 @@ def evaluate(design, folder, mismatch=0, seed=1, workers=None):
     if mismatch and worst > -math.inf:
         typical = ngspice.corners(LIMITS)["tt"]
         samples = [decks.dc_run(design, programming, typical, seed=seed * 10_000 + index + 1)
-                   for programming in PROGRAMMINGS.values() for index in range(mismatch)]
+                   for programming in (PROGRAMMINGS[name] for name in RELEASE1) for index in range(mismatch)]
         outcomes = ngspice.run_batch(samples, Path(folder) / "mismatch", workers)
         count += len(samples)
         shifts = {}

@@ -10,6 +10,7 @@
 
 * supply and programming currents
 vdd vdd 0 {vdd}
+iib vdd ib {{ "%g" % (ib * 1e6) }}u
 iih vdd ih {{ "%g" % (ih * 1e6) }}u
 iil vdd il {{ "%g" % (il * 1e6) }}u
 iir vdd ir {{ "%g" % (ir * 1e6) }}u
@@ -28,7 +29,7 @@ vmeter2 load2 i2 0
 xload1 load1 load1 vdd vdd sg13_hv_pmos w=400u l=1u ng=40
 xload2 load2 load2 vdd vdd sg13_hv_pmos w=400u l=1u ng=40
 
-xdut vdd 0 ih il ir ix i1 i2 {{ cell.name }}
+xdut vdd 0 ib ih il ir ix i1 i2 {{ cell.name }}
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 {%- set d = device[name] %}
 x{{ instance or name }} {{ drain }} {{ gate }} {{ source }} {{ "VDD" if kind == "pmos" else "VSS" }} sg13_hv_{{ kind }} w={{ "%g" % (d.fingers * d.finger_w) }}u l={{ "%g" % d.l }}u ng={{ d.fingers }}
 {%- endmacro %}
-.subckt {{ cell.name }} VDD VSS IH IL IR IX I1 I2
+.subckt {{ cell.name }} VDD VSS IB IH IL IR IX I1 I2
 
 * IX input
 {{- mos("pmos", "ix_diode", "IX", "IX", "VDD") }}
@@ -12,7 +12,7 @@ x{{ instance or name }} {{ drain }} {{ gate }} {{ source }} {{ "VDD" if kind == 
 {{- mos("pmos", "ix_cascode_b", "NB", "VBP", "XB") }}
 
 * IX keeper, a path for the IX node when ix is zero
-{{- mos("nmos", "ix_keeper", "IX", "IH", "VSS") }}
+{{- mos("nmos", "ix_keeper", "IX", "IB", "VSS") }}
 
 {%- for name, pin, node in (("ir", "IR", "NA"), ("il", "IL", "NB")) %}
 
@@ -28,12 +28,15 @@ x{{ instance or name }} {{ drain }} {{ gate }} {{ source }} {{ "VDD" if kind == 
 {%- endif %}
 {%- endfor %}
 
-* IH input, tail and bias copies
+* IH input and tail
 {{- mos("nmos", "ih_diode_cascode", "IH", "VREF", "HD") }}
 {{- mos("nmos", "ih_diode", "HD", "IH", "VSS") }}
 {{- mos("nmos", "ih_tail", "E12", "IH", "VSS") }}
-{{- mos("nmos", "ih_bias_n", "PB", "IH", "VSS") }}
-{{- mos("nmos", "ih_bias_p", "VBP", "IH", "VSS") }}
+
+* IB input and the bias copies of the holder and the PMOS cascode
+{{- mos("nmos", "ib_diode", "IB", "IB", "VSS") }}
+{{- mos("nmos", "ib_bias_n", "PB", "IB", "VSS") }}
+{{- mos("nmos", "ib_bias_p", "VBP", "IB", "VSS") }}
 
 * rectifier A
 {{- mos("pmos", "rect_a_diode", "NA", "NA", "VDD") }}
