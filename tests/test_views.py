@@ -2,6 +2,7 @@
 
 import re
 import shutil
+import subprocess
 
 import klayout.db as db
 import pytest
@@ -174,16 +175,30 @@ def test_kit_layers():
 def test_symbol_pins():
     pins = views.symbol_pins(cell.SYMBOL)
     print(pins)
-    assert pins == [("VDD", "inout"), ("VSS", "inout"), ("IH", "in"), ("IL", "in"), ("IR", "in"), ("IX", "in"),
-                    ("I1", "out"), ("I2", "out")]
+    assert pins == [("VDD", "inout"), ("VSS", "inout"), ("IB", "in"), ("IH", "in"), ("IL", "in"), ("IR", "in"),
+                    ("IX", "in"), ("I1", "out"), ("I2", "out")]
     views.check_symbol(cell.SYMBOL, cell)
 
 
-def project_copy(tmp_path, monkeypatch):
-    """The committed views and a freshly rendered cell netlist in a project tree of their own, under an empty home."""
+def test_committed_lef_pins():
+    lef = (ROOT / "views" / "pwl_cell.lef").read_text()
+    found = re.findall(r"(?m)^  PIN (\S+)\n    DIRECTION (\S+) ;\n    USE (\S+) ;", lef)
+    print(found)
+    assert found == [(pin, *views.LEF_PIN[cell.FLOW[pin]]) for pin in cell.PINS]
+    assert found[2] == ("IB", "INPUT", "ANALOG")
+
+
+def project_copy(tmp_path, monkeypatch, fault=None):
+    """The committed views and a freshly rendered cell netlist in a project tree of their own, under an empty home,
+    with a planted bug from tests/faults if given."""
     (tmp_path / "views").mkdir()
     for name in ("pwl_cell.sym", "pwl_cell_tb.sch"):
         shutil.copy(ROOT / "views" / name, tmp_path / "views" / name)
+    if fault:
+        patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(ROOT / "tests" / "faults" / fault)],
+                                 capture_output=True, text=True)
+        print(patched.stdout.strip())
+        assert patched.returncode == 0, patched.stdout + patched.stderr
     decks.render_netlist(build=tmp_path / "build")
     home = tmp_path / "home"
     home.mkdir()
@@ -199,10 +214,10 @@ def test_bench_netlist(tmp_path, monkeypatch):
     views.netlist_bench(cell, project / "views" / "pwl_cell_tb.sch", output, subckt=netlist)
     text = output.read_text()
     print(text)
-    assert views.instances(output, cell.NAME) == [("xdut", ["vdd", "GND", "ih", "il", "ir", "ix", "i1", "i2"])]
+    assert views.instances(output, cell.NAME) == [("xdut", ["vdd", "GND", "ib", "ih", "il", "ir", "ix", "i1", "i2"])]
     assert f".include {netlist}" in text
-    for line in ("iih vdd ih 100u", "iil vdd il 150u", "iir vdd ir 250u", "iix ix GND 200u", "vdd vdd GND 1.8",
-                 "vmeter1 load1 i1 0", "vmeter2 load2 i2 0"):
+    for line in ("iib vdd ib 37.5u", "iih vdd ih 100u", "iil vdd il 150u", "iir vdd ir 250u", "iix ix GND 200u",
+                 "vdd vdd GND 1.8", "vmeter1 load1 i1 0", "vmeter2 load2 i2 0"):
         assert line in text
     assert re.search(r"(?m)^Xxload1 load1 load1 vdd vdd sg13_hv_pmos w=400u l=1u ng=40\b", text)
     assert re.search(r"(?m)^Xxload2 load2 load2 vdd vdd sg13_hv_pmos w=400u l=1u ng=40\b", text)
@@ -220,6 +235,32 @@ def test_bench_follows_the_cell_netlist(tmp_path, monkeypatch):
     with pytest.raises(ViewError, match="has ports VSS VDD") as error:
         views.netlist_bench(cell, project / "views" / "pwl_cell_tb.sch", project / "build" / "views" / "tb.spice",
                             subckt=netlist)
+    print(error.value)
+
+
+def test_symbol_without_ib(tmp_path, monkeypatch):
+    project = project_copy(tmp_path, monkeypatch, fault="symbol_without_ib.patch")
+    symbol, schematic = project / "views" / "pwl_cell.sym", project / "views" / "pwl_cell_tb.sch"
+    output = project / "build" / "views" / "tb.spice"
+    print("a symbol without the IB pin must fail the symbol check and the netlisting")
+    with pytest.raises(ViewError, match=r"has pins \[\('VDD', 'inout'\), \('VSS', 'inout'\), \('IH'") as error:
+        views.check_symbol(symbol, cell)
+    print(error.value)
+    with pytest.raises(ViewError, match="symbol .* has pins") as error:
+        views.netlist_bench(cell, schematic, output, subckt=project / "build" / "netlist" / "pwl_cell.spice")
+    print(error.value)
+    assert views.main(["--block", "pwl_cell", "xschem", str(schematic), "--output", str(output)]) == 1
+
+    # skip the symbol check to show that xschem's own complaint about the unmatched pins fails the netlisting too
+    monkeypatch.setattr(views, "check_symbol", lambda path, block: None)
+    with pytest.raises(ViewError, match="pins do not match") as error:
+        views.netlist_bench(cell, schematic, output)
+    print(error.value)
+    nodes = views.instances(output, cell.NAME)
+    print(nodes)
+    assert nodes == [("xdut", ["vdd", "GND", "ih", "il", "ir", "ix", "i1", "i2"])]
+    with pytest.raises(ViewError, match="xdut in .* has nodes vdd GND ih il") as error:
+        views.check_bench(output, cell.PINS, cell.NAME)
     print(error.value)
 
 

@@ -4,17 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {pwl_cell at the 150/250 programming: I_H 100 uA, I_L 150 uA, I_R 250 uA, ix drawn out of IX} -40 -400 0 0 0.4 0.4 {}
+T {pwl_cell at the 150/250 programming: I_H 100 uA, I_L 150 uA, I_R 250 uA, IB 37.5 uA, ix drawn out of IX} -40 -400 0 0 0.4 0.4 {}
 T {each output loaded by the input of the next stage, a diode-connected hv PMOS 400/1 um} -40 -360 0 0 0.3 0.3 {}
 N 720 -120 720 -90 {lab=load1}
 N 880 -120 880 -90 {lab=load2}
 C {pwl_cell.sym} 400 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} 400 -80 0 0 {name=p1 lab=vdd}
 C {devices/gnd.sym} 400 80 0 0 {name=l1 lab=GND}
-C {devices/lab_pin.sym} 300 -30 0 0 {name=p2 lab=ih}
-C {devices/lab_pin.sym} 300 -10 0 0 {name=p3 lab=il}
-C {devices/lab_pin.sym} 300 10 0 0 {name=p4 lab=ir}
-C {devices/lab_pin.sym} 300 30 0 0 {name=p5 lab=ix}
+C {devices/lab_pin.sym} 300 -40 0 0 {name=p26 lab=ib}
+C {devices/lab_pin.sym} 300 -20 0 0 {name=p2 lab=ih}
+C {devices/lab_pin.sym} 300 0 0 0 {name=p3 lab=il}
+C {devices/lab_pin.sym} 300 20 0 0 {name=p4 lab=ir}
+C {devices/lab_pin.sym} 300 40 0 0 {name=p5 lab=ix}
 C {devices/lab_pin.sym} 500 -10 0 1 {name=p6 lab=i1}
 C {devices/lab_pin.sym} 500 10 0 1 {name=p7 lab=i2}
 C {devices/vsource.sym} -20 -200 0 0 {name=vdd value=1.8}
@@ -29,6 +30,9 @@ C {devices/lab_pin.sym} 160 -170 0 0 {name=p12 lab=il}
 C {devices/isource.sym} 240 -200 0 0 {name=iir value=250u}
 C {devices/lab_pin.sym} 240 -230 0 0 {name=p13 lab=vdd}
 C {devices/lab_pin.sym} 240 -170 0 0 {name=p14 lab=ir}
+C {devices/isource.sym} 320 -200 0 0 {name=iib value=37.5u}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=p27 lab=vdd}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=p28 lab=ib}
 C {devices/isource.sym} 160 120 0 0 {name=iix value=200u}
 C {devices/lab_pin.sym} 160 90 0 0 {name=p15 lab=ix}
 C {devices/gnd.sym} 160 150 0 0 {name=l3 lab=GND}

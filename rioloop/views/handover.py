@@ -31,8 +31,9 @@ def bench_net(pin):
 
 
 # Read xschem's log and netlist as well as its exit code, because it exits 0 when a symbol is missing and leaves
-# a comment in the netlist in place of the instance.
-LOG_TROUBLE = re.compile(r"(?im)^.*\b(symbol not found|unable to open|error|warning)\b.*$")
+# a comment in the netlist in place of the instance. It also exits 0 when a symbol's pins differ from the included
+# .subckt, and then writes the instance with the symbol's pins only.
+LOG_TROUBLE = re.compile(r"(?im)^.*\b(symbol not found|unable to open|error|warning|pins do not match)\b.*$")
 NETLIST_TROUBLE = re.compile(r"(?im)^\*.*\bis missing\b.*$")
 
 

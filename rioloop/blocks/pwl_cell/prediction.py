@@ -7,7 +7,7 @@ import numpy as np
 from rioloop import ROOT, git_revision
 from rioloop.blocks.pwl_cell import LIMITS, decks, measure
 from rioloop.blocks.pwl_cell.model import SHIFTS, estimate_area, estimate_bandwidth, predict, predict_mismatch, tables_for
-from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS
+from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS, RELEASE1
 from rioloop.sim import ngspice
 
 # Stated tolerances of the model, in the unit of each figure
@@ -78,7 +78,7 @@ def table(design, samples=40, seed=1, folder=ROOT / "build" / "prediction"):
               "fixed seeds. The table gives mean plus and minus 3 sigma of each signed shift, in % of S.", "",
               "| Programming | Shift | Model sigma | ngspice sigma | Model mean -/+ 3 sigma | ngspice mean -/+ 3 sigma | |", "|---|---|---|---|---|---|---|"]
     typical = known["tt"]
-    for programming in PROGRAMMINGS.values():
+    for programming in (PROGRAMMINGS[name] for name in RELEASE1):
         model = predict_mismatch(design, typical, programming, samples, seed)
         outcomes = ngspice.run_batch([decks.dc_run(design, programming, typical, seed=seed * 10_000 + index + 1) for index in range(samples)],
                                      Path(folder) / f"mismatch_{programming.name}")

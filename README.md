@@ -5,8 +5,9 @@ rioloop sizes, draws and signs off a bipolar translinear piecewise-linear curren
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IH | current into the cell | height of the functions |
-| IL, IR | current into the cell | left and right breakpoints |
+| IB | current into the cell | fixed 37.5 uA, bias of the E34 holder and the cascodes |
+| IH | current into the cell | height of the functions, 50 to 150 uA |
+| IL, IR | current into the cell | left and right breakpoints, 50 to 250 uA and 150 to 350 uA, I_R at least I_L + 50 uA |
 | IX | current out of the cell | input, drawn by the sensor |
 | I1, I2 | current into the cell | falling and rising outputs |
 

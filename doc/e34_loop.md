@@ -1,6 +1,6 @@
 # E34 holder loop
 
-The E34 node is held by a flipped voltage follower. The follower (holder_follower) has its gate at VREF and its source on E34, and carries a bias copy of I_H/4 from holder_bias_copy. Its drain, the node SG, drives the gate of the wide shunt (holder_shunt), which sinks i3 + i4 from E34. VREF comes from a replica of the follower on the rppd reference, so E34 equals the resistor's drop. The loop has a pole at SG, set by the 70 x 70 um cmim (holder_compensation, about 7.4 pF), and one at E34.
+The E34 node is held by a flipped voltage follower. The follower (holder_follower) has its gate at VREF and its source on E34, and carries a copy of the fixed 37.5 uA of the IB pin from holder_bias_copy. Its drain, the node SG, drives the gate of the wide shunt (holder_shunt), which sinks i3 + i4 from E34. VREF comes from a replica of the follower on the rppd reference, so E34 equals the resistor's drop. The loop has a pole at SG, set by the 70 x 70 um cmim (holder_compensation, about 7.4 pF), and one at E34.
 
 ## Bench
 

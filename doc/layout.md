@@ -45,7 +45,7 @@ Each value is the worst over the corners, as `python -m rioloop worst build/sign
 
 | NMOS row, from the channel outwards | Devices | Tie strips |
 |---|---|---|
-| 1 | the cascodes ir_copy_cascode, il_copy_cascode, ih_diode_cascode, rect_b_diode_cascode, rect_b_copy_cascode, out_cascode_1 and out_cascode_2, the IH mirror (ih_diode, ih_tail, ih_bias_n and ih_bias_p), the rect_b mirror (rect_b_diode and rect_b_copy), holder_follower, holder_replica, holder_shunt and ix_keeper | its own, wired to the VSS trunk, and the strip of row 2 on its far side |
+| 1 | the cascodes ir_copy_cascode, il_copy_cascode, ih_diode_cascode, rect_b_diode_cascode, rect_b_copy_cascode, out_cascode_1 and out_cascode_2, the IH mirror (ih_diode and ih_tail), the IB mirror (ib_diode, ib_bias_n and ib_bias_p), the rect_b mirror (rect_b_diode and rect_b_copy), holder_follower, holder_replica, holder_shunt and ix_keeper | its own, wired to the VSS trunk, and the strip of row 2 on its far side |
 | 2 | the IR mirror (ir_diode and ir_copy) between ir_diode_cascode and il_diode_cascode | its own and the strip of row 3 on its far side |
 | 3, at the bottom edge of the cell | the IL mirror (il_diode and il_copy) | its own, toward row 2, only |
 
