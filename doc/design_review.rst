@@ -356,3 +356,76 @@ Findings of the review of the signed-off cell
      - The ix columns must agree within a thousandth of a step, and every value must be finite.
      - tests/test_veriloga.py, test_sweeps_at_other_ix_points_fail and test_nan_in_a_sweep_fails.
      - Fixed in this change.
+
+Findings of the review of the fixed holder bias
+-----------------------------------------------
+
+The fixed holder bias of the IB pin is a change of the architecture, so it was reviewed before it was built by a
+review that read only the requirements and the plan and ran the plan's own study decks (the fixed-bias cell of study
+6 and the level-shifted cell of study 13) at the 27 sign-off points, at the crossings, in a loop-break bench and in
+start-up transients. Its cases were simulated on the study cells, not on the project's netlist. The last two columns
+give what the project's cell does with the same case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 8 20 18 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R14-1 B1 and B2 float when a rectifier is off
+     - With rectifier B off at ix = 0, B2 of the study cell sits at 0.043 V, 0.42 V below E34, with no DC path, and
+       the sweep of 50/350 uA at ss, 125 C, 1.8 V aborts at its second point (timestep too small at Q1).
+     - convergence
+     - None in this change. The project's cell converges at every point of every DC bench (the 100-step Newton
+       limit of the DC testbench), but B1 and B2 still have no path of their own. The narrow-span rectifiers of
+       issue 15 must give every node a defined DC path, and they take this case along.
+     - The DC benches of the sign-off at every corner point and sample.
+     - Open. No run of the project's cell failed to converge (sign-off runs named in Margins).
+   * - R14-2 The tail runs far above I_H while IB is absent
+     - Every cascode gate hangs on VREF, which comes from IB. With IB arriving 3 us after the programming, the IH
+       diode cascode is off, the IH pin rises to VDD and the tail copy sinks 1,158 uA at ff, 125 C, 1.98 V
+       (I_H = 100 uA, 50/350 uA, ix = 500 uA). The cell settles within 0.07 us once IB arrives.
+     - start-up
+     - None in the cell. The DAC sources IB and the programming currents from the same reference, so both arrive
+       together, and the datasheet states that IB must be present whenever IH is. The IX keeper now takes its
+       gate from IB instead of IH, so its current no longer follows I_H.
+     - The start-up row e34_start, which ramps IB with the other currents.
+     - Open for a late IB. A bench that steps IB after the programming has not been written.
+   * - R14-3 E34 follows the supply as well as the resistor
+     - The reference copy of the holder has its drain at VREF, 1.20 to 1.48 V, so at 1.62 V it carries 32.5 to
+       36.2 uA instead of 37.5 uA. E34 of the study cell moves by up to 70 mV with VDD (ss, 125 C) and spans 0.360
+       to 0.483 V over the corners and crossings, wider than the plan's 0.36 to 0.45 V.
+     - binding row
+     - The window is derived from the supply as well as from the corners (E34 window), and the present generator's
+       spread is compared with it there.
+     - The E34 window table and the rows of dc_ih50_150_250 and dc_ih150_150_250 at every corner point.
+     - See E34 window.
+   * - R14-4 The worst crossing has slow HBTs at 1.98 V
+     - ff MOS with wcs resistors and wcs HBTs at 125 C, 1.98 V gives a slope error of 4.12% and a breakpoint of
+       2.42% of S at I_H = 150 uA on the study cell, against 3.62% and 2.21% at the sign-off ff point.
+     - binding row
+     - The corner-crossing study already crosses the HBT corner (cases ff_res_hbt_high and ss_res_hbt_low) at both
+       supplies. It now runs every DC bench, both ends of the I_H range included.
+     - Corner-crossing study.
+     - See the corner-crossing study.
+   * - R14-5 The holder follower leaves saturation at ff, 125 C with E34 high
+     - With ff MOS and wcs resistors at 125 C, 1.98 V and 62 uA in the shunt, the follower's VDS is 88 mV and the
+       loop gain falls to 36.6 dB (62 dB at tt). E34 moves by 38 mV between mid-ramp and ix = 0, and no row fails,
+       because the sink current is constant along a ramp.
+     - margin
+     - None. The follower's headroom bounds the window from above, which the E34 window states.
+     - The E34 loop bench (e34_phase_margin and e34_start at every corner point, at I_H = 100 and 150 uA).
+     - Held. No row fails.
+   * - R14-6 The start-up transient rings or aborts on default settings
+     - With the trapezoidal rule and a 2 ns step, i1 + i2 alternates by about 1% from point to point and reads
+       10.4 us against 5 us, and one run aborts at 4.09 us.
+     - own bench
+     - The E34 loop bench integrates with Gear's method. With 32 units a loop transistor it also aborted (timestep
+       too small at a Q4 unit) at 4 of the 27 corner points on both solvers, and it now runs with a relative
+       tolerance of 1e-4.
+     - The E34 loop bench at every corner point.
+     - Fixed in this change.

@@ -128,8 +128,11 @@ def _bench(header, cell, programming, ix, vdd, analysis, solver="klu"):
                   ".endc"]
     else:
         # Gear integration, because the trapezoidal rule rings from point to point on the ammeter currents.
+        # A relative tolerance of 1e-4, because with the default of 1e-3 the step collapsed ("timestep too small"
+        # at a Q4 unit, about 58 ns in) on both solvers at 4 of the 27 corner points with 32 units a loop
+        # transistor (sign-off run of the working tree of commit 759beb9).
         lines += ["xdut vdd 0 ib ih il ir ix i1 i2 pwl_cell", ".options klu" if solver == "klu" else "*",
-                  ".control", "set num_threads=1", "set wr_singlescale", "option method=gear",
+                  ".control", "set num_threads=1", "set wr_singlescale", "option method=gear", "option reltol=1e-4",
                   f"tran 5n {START_WINDOW_US:g}u uic",
                   "wrdata start.txt i(vmeter1) i(vmeter2)", ".endc"]
     return "\n".join(lines) + "\n.end\n"
