@@ -31,6 +31,7 @@ def main(argv=None):
     prediction = commands.add_parser("predict", help="print the model's figures against ngspice for the design")
     prediction.add_argument("--samples", type=int, default=40)
     commands.add_parser("crossing", help="run the DC benches at the crossings of the corner ranges")
+    commands.add_parser("window", help="write the E34 window page: the model's and ngspice's edges at six corners")
     loop_hand = commands.add_parser("loop-hand", help="print the two-pole hand formula of the E34 loop at a corner")
     loop_hand.add_argument("--corner", default="ff")
     loop_hand.add_argument("--temp", type=float)
@@ -78,6 +79,10 @@ def main(argv=None):
             from rioloop.blocks.pwl_cell import crossing
             text, _ = crossing.study(design.load())
             sys.stdout.write(text)
+        elif args.command == "window":
+            from rioloop import git_revision
+            from rioloop.blocks.pwl_cell import window
+            sys.stdout.write(window.document(design.load(), git_revision()))
         elif args.command == "loop-hand":
             from rioloop.blocks.pwl_cell import loop
             from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS

@@ -129,8 +129,9 @@ class CellModel:
         inner = bisect(lambda d: self.mos(name, gate, d) - self.mos(cascode, vref - d, top - d, d), 0.0, np.maximum(np.minimum(top, vref), 1e-3))
         return self.mos(name, gate, inner)
 
-    def biases(self, ih, ib=IB):
-        """Gates of the IH and IB mirrors, VREF, the holder bias gate PB and the PMOS cascode gate VBP."""
+    def biases(self, ih, ib=IB, vref=None):
+        """Gates of the IH and IB mirrors, VREF, the holder bias gate PB and the PMOS cascode gate VBP; a given VREF
+        takes the place of the reference's own."""
         vdd = self.vdd
         gate_b = self.diode_voltage("ib_diode", ib)
         pb = bisect(lambda v: self.mos("ib_bias_n", gate_b, v) - self.mos("holder_bias_diode", vdd - v, vdd - v), 0.0, vdd)
@@ -140,18 +141,20 @@ class CellModel:
             top = current * self.tables.resistor_ohm
             return self.mos("holder_replica", v - top, v - top, top) - current
 
-        vref = float(bisect(reference, 0.0, vdd))
+        vref = float(bisect(reference, 0.0, vdd)) if vref is None else float(vref)
         gate_h, _ = self.cascoded_diode("ih_diode", ih, vref)
         vbp = bisect(lambda v: self.mos("ib_bias_p", gate_b, v) - self.mos("cascode_bias_p", vdd - v, vdd - v), 0.0, vdd)
         return float(gate_h), float(gate_b), vref, float(pb), float(vbp)
 
-    def sweep(self, programming, ix=None, passes=4):
-        """Predicted sweep in the columns that rioloop.blocks.pwl_cell.measure reads."""
+    def sweep(self, programming, ix=None, passes=4, e34=None, vref=None):
+        """Predicted sweep in the columns that rioloop.blocks.pwl_cell.measure reads. A given E34 (V) takes the place
+        of the holder's solution, and a given VREF that of the reference's."""
         p, vdd = programming, self.vdd
         ix = p.sweep() if ix is None else np.asarray(ix, dtype=float)
         area = self.sample.area
         hbt = self.tables.hbt
-        gate_h, gate_b, vref, pb, vbp = self.biases(p.ih)
+        gate_h, gate_b, vref, pb, vbp = self.biases(p.ih, vref=vref)
+        forced = e34
 
         # input mirrors; the keeper sinks a little current from IX at every point
         keeper = lambda v: self.mos("ix_keeper", gate_b, vdd - v)
@@ -191,7 +194,7 @@ class CellModel:
             nt = vdd - self.diode_voltage("turn_diode", np.maximum(turned, 1e-15))
 
         # translinear loop, holder and output stack, solved together by passes
-        e34, sg = np.full_like(ix, 0.3), np.full_like(ix, 0.7)
+        e34, sg = np.full_like(ix, 0.3 if forced is None else forced), np.full_like(ix, 0.7)
         b1, b2, e12 = np.full_like(ix, 1.0), np.full_like(ix, 1.0), np.full_like(ix, 0.28)
         c1, c2 = np.full_like(ix, 1.0), np.full_like(ix, 1.0)
         for _ in range(passes):
@@ -223,7 +226,9 @@ class CellModel:
             c1 = bisect(lambda v: current_gap(self, v, gate_c, pins[0], i1, "out_cascode_1"), e12, pins[0])
             c2 = bisect(lambda v: current_gap(self, v, gate_c, pins[1], i2, "out_cascode_2"), e12, pins[1])
 
-            # holder: follower bias, shunt gate and E34
+            # holder: follower bias, shunt gate and E34, unless E34 is given
+            if forced is not None:
+                continue
             ic3, ib3 = hbt.currents(b1 - e34, b1 - e34, area["q3"])
             ic4, ib4 = hbt.currents(b2 - e34, b2 - e34, area["q4"])
             sink = ic3 + ib3 + ic4 + ib4
