@@ -65,6 +65,8 @@ The reports in doc/ are made outside CI, from a built tree (`make signoff` first
 | doc/mismatch.md | `python -m rioloop mismatch LABEL=VALUES_CSV ... > doc/mismatch.md`, with the values.csv of each Monte Carlo run |
 | doc/prediction.md | `python -m rioloop predict > doc/prediction.md` |
 | doc/crossing_study.md | `python -m rioloop crossing > doc/crossing_study.md` |
+| doc/e34_window.md | `python -m rioloop window > doc/e34_window.md` |
+| doc/margins.md | `python -m rioloop.views.report build/signoff/pwl_cell/spec/values.csv --limits signoff/pwl_cell.limits.toml --title "RUN" > doc/margins.md`, after a whole sign-off run |
 | doc/verilog_a.md and views/pwl_cell.va | `python -m rioloop veriloga > doc/verilog_a.md` |
 | doc/sizing_benchmark.md | `python -m rioloop benchmark > doc/sizing_benchmark.md` |
 | doc/bench_timing.md (written by hand) | `python studies/bench_cost.py RUN_FOLDER OUT SCRIPT` for the CPU seconds of a bench, and `python studies/compare_runs.py BEFORE AFTER` for the change of every figure between two sign-off runs, with PYTHONPATH set to the repository |
