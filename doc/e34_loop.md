@@ -1,12 +1,12 @@
 # E34 holder loop
 
-The E34 node is held by a flipped voltage follower. The follower (holder_follower) has its gate at VREF and its source on E34, and carries a copy of the fixed 37.5 uA of the IB pin from holder_bias_copy. Its drain, the node SG, drives the gate of the wide shunt (holder_shunt), which sinks i3 + i4 from E34. VREF comes from a replica of the follower on the rppd reference, so E34 equals the resistor's drop. The loop has a pole at SG, set by the 70 x 70 um cmim (holder_compensation, about 7.4 pF), and one at E34.
+The E34 node is held by a flipped voltage follower. The follower (holder_follower) has its gate at VREF and its source on E34, and carries 1.5 times the fixed 37.5 uA of the IB pin (56 uA) from holder_bias_copy. The follower has three fingers against two in its replica, which carries 37.5 uA, so both run at the same current density and their gate-source voltages cancel. Its drain, the node SG, drives the gate of the wide shunt (holder_shunt), which sinks i3 + i4 from E34. VREF comes from a replica of the follower on the rppd reference, so E34 equals the resistor's drop. The loop has a pole at SG, set by the 70 x 70 um cmim (holder_compensation, about 7.4 pF), and one at E34.
 
 ## Bench
 
 The e34_loop bench (`python -m rioloop.blocks.pwl_cell.loop`, a command bench of signoff) breaks the loop at the shunt gate in the netlist that signoff simulates. It moves the gate of every sg13_hv_nmos with its gate on SG and a terminal on E34 to a new node, and runs two AC analyses: one with a 1 V source in series at the break and one with a 1 A source into the shunt-gate side. From the two runs it solves the driving side's gain and output impedance and the load's admittance, and gives the loop gain with the break closed. This is checked in tests/test_loop.py on a two-pole loop of known gain, where it matches the analytic loop gain to 0.1% and the hand formula of the phase margin to 0.5 degrees. The bench does this at the lowest and the highest ix of each programming, which are the two ends of the sink current, and prints the worst margin.
 
-The start-up half of the bench ramps the supply and all programming currents from zero in 10 ns, with ix at mid-ramp, and runs a 6 us transient from zero initial conditions with Gear integration. It prints the time after which i1 + i2 stays within 1% of its final value, the slower of the two programmings. A start that settles only in the last tenth of the window fails the bench, so a start up to 5.4 us is measured and any later one fails the row, whose limit is 5 us.
+The start-up half of the bench ramps the supply and all programming currents from zero in 10 ns, with ix at mid-ramp, and runs a 6 us transient from zero initial conditions with Gear integration. It prints the time after which i1 + i2 stays within 1% of its final value, the slowest of the programmings. The bench runs 150/250 and 50/350 uA at I_H = 100 uA and 50/350 uA at I_H = 150 uA, the highest sink current of the I_H range, and integrates the start-up at a relative tolerance of 1e-4. A start that settles only in the last tenth of the window fails the bench, so a start up to 5.4 us is measured and any later one fails the row, whose limit is 5 us.
 
 ### Cost
 
@@ -22,6 +22,17 @@ In the signoff run of commit 121baa6 on the extracted netlist, over the 27 corne
 | e34_start_us, slowest | at most 5 | 0.17 | 0.21 | 0.13 |
 
 The worst margin is at ff, -40 C, 1.98 V, for 50/350 at ix = 500 uA, where the loop crosses unity at 52.6 MHz. With the 45 x 45 um capacitor of the first cut, the sized design gave 51.0 to 55.7 degrees on the extracted netlist (a signoff run just before commit 121baa6), so the capacitor was enlarged. The schematic of the first cut had given 72 degrees at tt. An earlier start-up bench that used the trapezoidal rule showed a steady 3 uA point-to-point ringing of the ammeter currents that never settled; it was numerical and is gone with Gear integration.
+
+### Fixed bias and 32 units
+
+With the IB pin and 32 units a loop transistor, the capacitance on E34 grew with the arrays and the worst margin fell to 65.73 degrees, at ff, -40 C, 1.62 V, with the follower at 37.5 uA. The follower now takes 56 uA at the same current density, which raises its gm and the second pole by about 1.5 times.
+
+| Follower | Worst margin (degrees) | At | Slowest start (us) | CPU s of 27 points |
+|---|---|---|---|---|
+| 2 fingers, 37.5 uA | 65.73 | ff, -40 C, 1.62 V | 0.208 | 1,953 |
+| 3 fingers, 56 uA | 69.13 | ff, -40 C, 1.62 V | 0.189 | 1,746 |
+
+Both rows are `python studies/bench_cost.py` runs of the bench of commit 8498020 at the 27 corner points, on the header of the sign-off run of commit 47c8648 and on the extracted netlists of commit 47c8648 (2 fingers) and of the working tree with 3 fingers. The E34 loop bench of the sign-off of `.ci/run` of commit 47c8648 gave 65.73 degrees as well.
 
 ## Hand formula
 
