@@ -233,7 +233,10 @@ release 2 exists in the project yet, so none of these is covered.
        both resistor corners are crossed with both MOS corners at 125 C and 1.62 V.
      - Rows of dc_ih50_150_250 and dc_ih150_150_250 at every corner, and the model's window against ngspice at the
        crossings.
-     - Not built yet.
+     - Met. IB (37.5 uA) feeds the holder, its reference and VBP, and E34 is IB times the release 1 rppd (1/46 um),
+       0.36 to 0.44 V. The twelve rows of both benches hold on the extracted netlist at every corner point (Margins),
+       and the generator fits inside the window at the six corners of E34 window, with 46 mV to the lower edge at
+       ss MOS, bcs resistors, 125 C, 1.62 V.
    * - R2-4 Sign-off time of the new cell benches
      - The three new cell benches hold 151, 151 and 326 points, so 27 runs solve 16,956 points, about 1,450 CPU
        seconds at 0.086 s a point (hand calculation). The benches of three blocks then take about 39 of the 50
@@ -383,8 +386,10 @@ give what the project's cell does with the same case.
      - None in this change. The project's cell converges at every point of every DC bench (the 100-step Newton
        limit of the DC testbench), but B1 and B2 still have no path of their own. The narrow-span rectifiers of
        issue 15 must give every node a defined DC path, and they take this case along.
-     - The DC benches of the sign-off at every corner point and sample.
-     - Open. No run of the project's cell failed to converge (sign-off runs named in Margins).
+     - The DC benches of the sign-off at every corner point and sample, and the corner-crossing study.
+     - Open. No run of the project's cell failed to converge in the sign-off named in Margins or in the 160 runs
+       of the corner-crossing study of commit f9827a5. With the follower at 37.5 uA, one run of the E34 window
+       study (rppd of 56 um, ff MOS, wcs resistors, 125 C, 1.62 V, commit e76fc07) did not converge.
    * - R14-2 The tail runs far above I_H while IB is absent
      - Every cascode gate hangs on VREF, which comes from IB. With IB arriving 3 us after the programming, the IH
        diode cascode is off, the IH pin rises to VDD and the tail copy sinks 1,158 uA at ff, 125 C, 1.98 V
@@ -403,7 +408,9 @@ give what the project's cell does with the same case.
      - The window is derived from the supply as well as from the corners (E34 window), and the present generator's
        spread is compared with it there.
      - The E34 window table and the rows of dc_ih50_150_250 and dc_ih150_150_250 at every corner point.
-     - See E34 window.
+     - Held. Over the six corners of the window table the generator gives 0.362 to 0.443 V, with 46 mV to the lower
+       edge at ss MOS, bcs resistors, 125 C, 1.62 V. At 1.62 V ngspice found no upper edge up to 0.50 to 0.53 V,
+       where E34 stops following the resistor, so the upper margins are lower bounds (E34 window, commit f9827a5).
    * - R14-4 The worst crossing has slow HBTs at 1.98 V
      - ff MOS with wcs resistors and wcs HBTs at 125 C, 1.98 V gives a slope error of 4.12% and a breakpoint of
        2.42% of S at I_H = 150 uA on the study cell, against 3.62% and 2.21% at the sign-off ff point.
@@ -411,7 +418,10 @@ give what the project's cell does with the same case.
      - The corner-crossing study already crosses the HBT corner (cases ff_res_hbt_high and ss_res_hbt_low) at both
        supplies. It now runs every DC bench, both ends of the I_H range included.
      - Corner-crossing study.
-     - See the corner-crossing study.
+     - Held. In the corner-crossing study of commit f9827a5 (40 crossings, 4 DC benches, extracted netlist) no row
+       misses. The worst case is the one of the finding, ff MOS, wcs resistors and HBTs, 125 C, 1.98 V, at
+       I_H = 150 uA: slope 3.64%, breakpoint 1.79% of S and plateau 1.34%. ss MOS with bcs resistors at 125 C,
+       1.62 V reads plateau 1.33% at I_H = 150 uA.
    * - R14-5 The holder follower leaves saturation at ff, 125 C with E34 high
      - With ff MOS and wcs resistors at 125 C, 1.98 V and 62 uA in the shunt, the follower's VDS is 88 mV and the
        loop gain falls to 36.6 dB (62 dB at tt). E34 moves by 38 mV between mid-ramp and ix = 0, and no row fails,

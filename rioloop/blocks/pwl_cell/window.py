@@ -96,22 +96,23 @@ def saturation_margin(alpha, alpha_active):
                                         "the output transistors")
 
 
-def lowest_passing(margin, low, high, precision=PRECISION):
-    """Lowest E34 at which an increasing margin holds, to precision."""
-    if margin(low) >= 0:
-        return Edge(low, "<")
-    if margin(high) < 0:
+def _edge(margin, passing, failing, bound, low, high, precision):
+    """The E34 between the end where the margin holds and the end where it misses, to precision."""
+    if margin(failing) >= 0:
+        return Edge(failing, bound)
+    if margin(passing) < 0:
         raise WindowError(f"the criterion misses over the whole range of {low:g} to {high:g} V")
     return Edge(float(brentq(margin, low, high, xtol=precision)))
+
+
+def lowest_passing(margin, low, high, precision=PRECISION):
+    """Lowest E34 at which an increasing margin holds, to precision."""
+    return _edge(margin, high, low, "<", low, high, precision)
 
 
 def highest_passing(margin, low, high, precision=PRECISION):
     """Highest E34 at which a decreasing margin holds, to precision."""
-    if margin(high) >= 0:
-        return Edge(high, ">")
-    if margin(low) < 0:
-        raise WindowError(f"the criterion misses over the whole range of {low:g} to {high:g} V")
-    return Edge(float(brentq(margin, low, high, xtol=precision)))
+    return _edge(margin, low, high, ">", low, high, precision)
 
 
 def plateau(ix, programming):
