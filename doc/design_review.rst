@@ -247,7 +247,10 @@ release 2 exists in the project yet, so none of these is covered.
      - Points and CPU seconds of every bench in Bench run times, and the wall time of ``.ci/run`` on two cores.
      - Partly met at commit ec7e62d: the DC benches sweep 7,437 points in place of 15,745, the E34 loop bench takes
        443 CPU seconds in place of 2,110 (studies/bench_cost.py), and ``.ci/run`` took 1,416 s on two cores. The
-       CPU seconds of the DC, AC and pex benches were not measured, and the new cell benches are not built yet.
+       CPU seconds of the DC, AC and pex benches were not measured. Open at commit f9827a5: with the benches at
+       I_H = 50 and 150 uA and 32 units a loop transistor, ``.ci/run`` did not end within 100 minutes on two cores, over the budget,
+       because a DC run on the extracted netlist of 32 units costs 16.3 CPU s against 5.7 s with 24 (Bench run
+       times).
    * - R2-5 DAC output errors add up on a narrow span
      - At 250/300 uA, IR at +0.5% and IL at -0.5% widen the span by 2.75 uA, which is a slope error of 5.5% before
        the cell adds its own (hand calculation).

@@ -4,6 +4,17 @@ This report is written by hand from the runs it names. It gives the points and C
 
 ## `.ci/run` on two cores
 
+With the fixed holder bias and 32 units a loop transistor (issue of the I_H range), `taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit f9827a5, with ../shared beside it, did not end within 100 minutes. It was stopped after 101 minutes of wall time (from 17:12 to 18:53), when the tests (295 s) and the build (29 s) were done, and in the sign-off lock, DRC, LVS, pex and LEF had passed and the benches dc_150_250, dc_50_350, ac and pex had run, while e34_loop was still running and dc_ih50_150_250, dc_ih150_150_250 and the faults had not started. On cores 2 to 7 the same script on a clean clone of commit 43ec859, the same design, took 2,619 s (43.6 min): 2 s for the packages, 257 s for the tests, 21 s for the build and 2,339 s for the sign-off (spec 1,060 s, faults 1,278 s), with SIGNOFF OPEN and only the six rows of dc_250_300 open. Both times are over the plan's budget of 60 minutes on two cores, and the cause is the cost of a DC run on the extracted netlist. Other runs shared the machine's other six cores for most of that time (the corner-crossing study, the E34 window study, the Verilog-A fit, the model predictions and a `.ci/run` on cores 2 to 7).
+
+| Bench or step | Runs of a sign-off | CPU s a run | Run |
+|---|---|---|---|
+| dc_150_250, 32 units | 27 + 40 | 16.3 | the deck of the sign-off of commit 47c8648 at ff, 125 C, 1.98 V, run again alone (`/usr/bin/time ngspice -b`) |
+| the same deck on the extracted netlist of 24 units | | 5.7 | the same deck with the extraction of commit 78c14e0 |
+| dc_150_250 under the fault q2_area_150_250 | 27 | 39.1 | the same corner of that fault's run |
+| e34_loop, 32 units | 27 | 64.7 on average (1,746 in all) | `python studies/bench_cost.py` at the 27 points, see the E34 holder loop note |
+
+The extracted netlist of 32 units holds 10,818 wire resistors against 6,261 with 24, most of them on B1 and B2 (2,670 each against 1,525) and on E12 and E34 (about 2,080 each against 1,180). The reduction keeps every device terminal, so the couplings among the terminals of the larger arrays grow faster than the units, and each DC point costs about 2.8 times as much. The two new DC benches add 54 runs, and the E34 loop bench runs three programmings instead of two. Dropping couplings below 1e-3 of a node's conductance in place of 1e-4 cut the run of the first row to 14.5 CPU s and moved its slope error from 3.135% to 3.143% (3e-3 gave 10.5 s and 3.165%), which this change did not take. The time is left open: a sparser reduction of the base and emitter networks, which keeps a node at each strap, is the lever that keeps the wiring exact.
+
 `taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit ec7e62d, with ../shared beside it, took 1,416 s (23.6 min). The stages took 2 s for the packages, 32 s for the tests, 12 s for the build, and 1,370 s for the sign-off. In the sign-off, spec took 737 s and faults 632 s, and the verdict was SIGNOFF OPEN with only the 18 release 2 rows pending. A second run on the other six cores ran at the same time (718 s, the same verdict).
 
 ## Points of the DC benches
@@ -14,6 +25,8 @@ Each DC run now sweeps S/50 steps within S/5 of each knee and S/10 steps elsewhe
 |---|---|---|---|---|---|
 | dc_150_250 | 151 | 63 | 27 + 40 | 10,117 | 4,221 |
 | dc_50_350 | 84 | 48 | 27 + 40 | 5,628 | 3,216 |
+| dc_ih50_150_250 | | 63 | 27 | | 1,701 |
+| dc_ih150_150_250 | | 63 | 27 | | 1,701 |
 
 The Monte Carlo runs sweep the same points as the corner runs. signoff runs a sample with the bench's own deck and gives the deck nothing it could test, so one deck serves both. The shift statistic reads both ramps and the plateau and off levels on each side, which the coarse S/10 points still give.
 
