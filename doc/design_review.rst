@@ -366,8 +366,8 @@ Findings of the review of the signed-off cell
 Findings of the review of the fixed holder bias
 -----------------------------------------------
 
-The fixed holder bias of the IB pin is a change of the architecture, so it was reviewed before it was built by a
-review that read only the requirements and the plan and ran the plan's own study decks (the fixed-bias cell of study
+The fixed holder bias of the IB pin is a change of the architecture. Before it was built, a review read only the
+requirements and the plan and ran the plan's own study decks (the fixed-bias cell of study
 6 and the level-shifted cell of study 13) at the 27 sign-off points, at the crossings, in a loop-break bench and in
 start-up transients. Its cases were simulated on the study cells, not on the project's netlist. The last two columns
 give what the project's cell does with the same case.

@@ -32,14 +32,25 @@ def entries(values_csv, error=ReportError):
     return found
 
 
+def _rows_of(values_csv, limits):
+    """[(row, name, where, value)] of a values.csv with each row of the limits file; an unknown row raises."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
+    found = []
+    for name, where, value in entries(values_csv):
+        if name not in rows:
+            raise ReportError(f"{values_csv}: row {name} is not in the limits file")
+        found.append((rows[name], name, where, value))
+    return found
+
+
+def limit_text(row):
+    return " and ".join(([f"at least {row['min']:g}"] if "min" in row else []) + ([f"at most {row['max']:g}"] if "max" in row else []))
+
+
 def worst_by_corner(values_csv, limits):
     """{row: {corner: (value, where)}}, the worst value of each row at each corner of a values.csv."""
-    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
     found = {}
-    for name, where, value in entries(values_csv):
-        row = rows.get(name)
-        if row is None:
-            raise ReportError(f"{values_csv}: row {name} is not in the limits file")
+    for row, name, where, value in _rows_of(values_csv, limits):
         corner = where.split()[0].rstrip(",")
 
         # signed shifts are judged by their size; the worst has the least margin to the row's limit
@@ -58,7 +69,7 @@ def table(values_csv, limits, corners=("tt", "ss", "ff")):
     lines = ["| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for name in (name for name in rows if name in found and set(found[name]) & set(corners)):
         row = rows[name]
-        limit = " and ".join(([f"at least {row['min']:g}"] if "min" in row else []) + ([f"at most {row['max']:g}"] if "max" in row else []))
+        limit = limit_text(row)
         cells = [f"{found[name][corner][0]:.4g}" if corner in found[name] else "" for corner in corners]
         lines.append(f"| {name} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
@@ -70,12 +81,8 @@ def margins(values_csv, limits):
     The margin is the distance of the worst value from the limit in % of the limit, negative where the row misses;
     a row with both limits takes the nearer one.
     """
-    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
     found = {}
-    for name, where, value in entries(values_csv):
-        row = rows.get(name)
-        if row is None:
-            raise ReportError(f"{values_csv}: row {name} is not in the limits file")
+    for row, name, where, value in _rows_of(values_csv, limits):
         size = abs(value) if row["figure"].endswith("_shift_pct") else value
         candidates = ([(size - row["min"]) / abs(row["min"])] if "min" in row else []) + \
                      ([(row["max"] - size) / abs(row["max"])] if "max" in row else [])
@@ -83,9 +90,7 @@ def margins(values_csv, limits):
             raise ReportError(f"{limits}: row {name} has neither min nor max")
         margin = min(candidates) * 100
         if name not in found or margin < found[name][4]:
-            limit = " and ".join(([f"at least {row['min']:g}"] if "min" in row else [])
-                                 + ([f"at most {row['max']:g}"] if "max" in row else []))
-            found[name] = (name, f"{limit} {row.get('unit', '')}".strip(), value, where, margin, bool(row.get("stretch")))
+            found[name] = (name, f"{limit_text(row)} {row.get('unit', '')}".strip(), value, where, margin, bool(row.get("stretch")))
     return sorted(found.values(), key=lambda entry: (entry[4], entry[0]))
 
 

@@ -4,7 +4,7 @@ This report is written by hand from the runs it names. It gives the points and C
 
 ## `.ci/run` on two cores
 
-With the fixed holder bias and 32 units a loop transistor (issue of the I_H range), `taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit f9827a5, with ../shared beside it, did not end within 100 minutes. It was stopped after 101 minutes of wall time (from 17:12 to 18:53), when the tests (295 s) and the build (29 s) were done, and in the sign-off lock, DRC, LVS, pex and LEF had passed and the benches dc_150_250, dc_50_350, ac and pex had run, while e34_loop was still running and dc_ih50_150_250, dc_ih150_150_250 and the faults had not started. On cores 2 to 7 the same script on a clean clone of commit 43ec859, the same design, took 2,619 s (43.6 min): 2 s for the packages, 257 s for the tests, 21 s for the build and 2,339 s for the sign-off (spec 1,060 s, faults 1,278 s), with SIGNOFF OPEN and only the six rows of dc_250_300 open. Both times are over the plan's budget of 60 minutes on two cores, and the cause is the cost of a DC run on the extracted netlist. Other runs shared the machine's other six cores for most of that time (the corner-crossing study, the E34 window study, the Verilog-A fit, the model predictions and a `.ci/run` on cores 2 to 7).
+With the fixed holder bias and 32 units a loop transistor (issue of the I_H range), `taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit f9827a5, with ../shared beside it, did not end within 100 minutes. It was stopped after 101 minutes of wall time (from 17:12 to 18:53), when the tests (295 s) and the build (29 s) were done, and in the sign-off lock, DRC, LVS, pex and LEF had passed and the benches dc_150_250, dc_50_350, ac and pex had run, while e34_loop was still running and dc_ih50_150_250, dc_ih150_150_250 and the faults had not started. On cores 2 to 7 the same script on a clean clone of commit 43ec859, the same design, took 2,619 s (43.6 min): 2 s for the packages, 257 s for the tests, 21 s for the build and 2,339 s for the sign-off (spec 1,060 s, faults 1,278 s), with SIGNOFF OPEN and only the six rows of dc_250_300 open. The two-core run is over the plan's budget of 60 minutes on two cores, and the cause is the cost of a DC run on the extracted netlist. Other runs shared the machine's other six cores for most of that time (the corner-crossing study, the E34 window study, the Verilog-A fit, the model predictions and a `.ci/run` on cores 2 to 7).
 
 | Bench or step | Runs of a sign-off | CPU s a run | Run |
 |---|---|---|---|
