@@ -40,9 +40,11 @@ netlist-%: venv
 benches-%: netlist-%
 	$(PY) -m rioloop benches --block $*
 
+# give klayout its own TMPDIR, because the kit's pycell library writes fixed names such as
+# via_stack_code_pre.py there and deletes them, which races between builds run side by side
 layout-%: netlist-%
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rioloop/blocks/$*/layout.py \
+	mkdir -p build/layout build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rioloop/blocks/$*/layout.py \
 		-rd netlist=build/netlist/$*.spice -rd design=design/$*.toml -rd output=build/layout/$*.gds
 
 # own checks of the built layout: common centroid, net labels, LU.b and wide-metal spacing
