@@ -37,8 +37,8 @@ def test_sweep_grid(programming):
     sweep = programming.sweep()
     knees = [programming.il - programming.span / 10, programming.ir + programming.span / 10]
     print(programming.name, len(sweep), "points")
-    assert len(sweep) == {"150_250": 63, "50_350": 48, "ih50_150_250": 63, "ih150_150_250": 63}[programming.name]
-    assert len(programming.grid()) == {"150_250": 151, "50_350": 84, "ih50_150_250": 151, "ih150_150_250": 151}[programming.name]
+    assert len(sweep) == {"150_250": 63, "50_350": 48, "ih50_150_250": 63, "ih150_150_250": 63, "250_300": 98}[programming.name]
+    assert len(programming.grid()) == {"150_250": 151, "50_350": 84, "ih50_150_250": 151, "ih150_150_250": 151, "250_300": 326}[programming.name]
     assert all(np.min(abs(sweep - knee)) < 1e-12 for knee in knees)
     assert sweep[0] >= 0 and sweep[-1] == pytest.approx(programming.ir + programming.span / 2)
     assert sweep[0] == programming.grid()[0] and all(np.min(abs(programming.grid() - point)) < 1e-12 for point in sweep)

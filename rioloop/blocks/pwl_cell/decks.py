@@ -10,7 +10,7 @@ TEMPLATES = templates(Path(__file__).parent / "templates")
 
 
 def cell_netlist(design):
-    return TEMPLATES.get_template("pwl_cell.spice.j2").render(**design)
+    return TEMPLATES.get_template("pwl_cell.spice.j2").render(**design, segments=design_file.SHIFT_SEGMENTS)
 
 
 def dc_bench(design, programming):

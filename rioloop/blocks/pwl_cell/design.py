@@ -13,10 +13,18 @@ MOS = ("ix_diode", "ix_copy_a", "ix_copy_b", "ix_cascode_b", "ix_keeper",
        "rect_b_diode", "rect_b_diode_cascode", "rect_b_copy", "rect_b_copy_cascode",
        "turn_diode", "turn_copy", "out_cascode",
        "holder_bias_diode", "holder_bias_copy", "holder_reference_copy",
-       "holder_follower", "holder_replica", "holder_shunt", "cascode_bias_p")
+       "holder_follower", "holder_replica", "holder_shunt", "cascode_bias_p",
+       "ib_shift", "shift_bias", "shift_a_source", "shift_a_sink", "shift_b_source", "shift_b_sink", "bleed")
 
 PMOS = {"ix_diode", "ix_copy_a", "ix_copy_b", "ix_cascode_b", "rect_a_diode", "rect_a_copy", "turn_diode", "turn_copy",
-        "holder_bias_diode", "holder_bias_copy", "holder_reference_copy", "cascode_bias_p"}
+        "holder_bias_diode", "holder_bias_copy", "holder_reference_copy", "cascode_bias_p",
+        "shift_bias", "shift_a_source", "shift_b_source", "bleed"}
+
+# Devices drawn twice from one entry, as name_1 and name_2
+PAIRED = ("out_cascode", "bleed")
+
+# Each level shift is this many rppd segments of resistor.shift in series
+SHIFT_SEGMENTS = 2
 
 
 def kind(name):
@@ -106,7 +114,7 @@ def check(design, path="design"):
             raise DesignError(f"{path}: {diode} must be {cell['ratio']} times {copy} in fingers, with the same finger and length")
 
     # passives
-    for table, name in (("resistor", "holder_reference"), ("capacitor", "holder_compensation")):
+    for table, name in (("resistor", "holder_reference"), ("resistor", "shift"), ("capacitor", "holder_compensation")):
         part = design.get(table, {}).get(name)
         if not isinstance(part, dict) or set(part) != {"w", "l"}:
             raise DesignError(f"{path}: {table}.{name} needs exactly w and l")

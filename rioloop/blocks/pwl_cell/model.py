@@ -75,7 +75,7 @@ class Sample:
         for name, device in design["device"].items():
             area = design_file.width(device) * device["l"]
             sigma_vt, sigma_gain = MISMATCH[design_file.kind(name)]
-            copies = 2 if name == "out_cascode" else 1
+            copies = 2 if name in design_file.PAIRED else 1
             for copy in range(copies):
                 key = name if copies == 1 else f"{name}_{copy + 1}"
                 shift[key] = generator.normal(0, sigma_vt / np.sqrt(area))
@@ -338,7 +338,7 @@ def estimate_area(design):
     from rioloop.blocks.pwl_cell import design as design_file
 
     devices = design["device"]
-    mos = sum(footprint(device) * (2 if name == "out_cascode" else 1) for name, device in devices.items())
+    mos = sum(footprint(device) * (2 if name in design_file.PAIRED else 1) for name, device in devices.items())
     units = design["cell"]["units"]
     columns = 8
     rows = -(-2 * units // columns)

@@ -89,12 +89,14 @@ class Programming:
         return grid[near | (index % COARSE == 0) | ends]
 
 
-# The two cases of Fig. 5 of the Iasi paper at I_H = 100 uA, then the ends of the I_H range
+# The two cases of Fig. 5 of the Iasi paper at I_H = 100 uA, the ends of the I_H range, and the second cell of the
+# trapezoid, whose span of 50 uA is the narrowest of the range
 PROGRAMMINGS = {
     "150_250": Programming("150_250", 100e-6, 150e-6, 250e-6),
     "50_350": Programming("50_350", 100e-6, 50e-6, 350e-6),
     "ih50_150_250": Programming("ih50_150_250", 50e-6, 150e-6, 250e-6),
     "ih150_150_250": Programming("ih150_150_250", 150e-6, 150e-6, 250e-6),
+    "250_300": Programming("250_300", 100e-6, 250e-6, 300e-6),
 }
 RELEASE1 = ("150_250", "50_350")
 

@@ -130,7 +130,7 @@ def choice_of(design):
 
 
 def gate_area(design):
-    return sum(design_file.width(device) * device["l"] * (2 if name == "out_cascode" else 1) for name, device in design["device"].items())
+    return sum(design_file.width(device) * device["l"] * (2 if name in design_file.PAIRED else 1) for name, device in design["device"].items())
 
 
 # Evaluation with ngspice

@@ -38,17 +38,33 @@ x{{ instance or name }} {{ drain }} {{ gate }} {{ source }} {{ "VDD" if kind == 
 {{- mos("nmos", "ib_bias_n", "PB", "IB", "VSS") }}
 {{- mos("nmos", "ib_bias_p", "VBP", "IB", "VSS") }}
 
-* rectifier A
-{{- mos("pmos", "rect_a_diode", "NA", "NA", "VDD") }}
-{{- mos("pmos", "rect_a_copy", "B1", "NA", "VDD") }}
+* rectifier A, its gate GA held one shift above NA
+{{- mos("pmos", "rect_a_diode", "NA", "GA", "VDD") }}
+{{- mos("pmos", "rect_a_copy", "B1", "GA", "VDD") }}
 
 * rectifier B and its turn-around
 {{- mos("nmos", "rect_b_diode_cascode", "NB", "VREF", "BD") }}
-{{- mos("nmos", "rect_b_diode", "BD", "NB", "VSS") }}
+{{- mos("nmos", "rect_b_diode", "BD", "GB", "VSS") }}
 {{- mos("nmos", "rect_b_copy_cascode", "NT", "VREF", "BC") }}
-{{- mos("nmos", "rect_b_copy", "BC", "NB", "VSS") }}
+{{- mos("nmos", "rect_b_copy", "BC", "GB", "VSS") }}
 {{- mos("pmos", "turn_diode", "NT", "NT", "VDD") }}
 {{- mos("pmos", "turn_copy", "B2", "NT", "VDD") }}
+
+* level shifts of the rectifier gates: a current from IB through rppd segments, sourced on the upper end and
+* sunk at the lower end by matched copies, so that no shift current reaches NA or NB
+{{- mos("nmos", "ib_shift", "SN", "IB", "VSS") }}
+{{- mos("pmos", "shift_bias", "SN", "SN", "VDD") }}
+{%- for side, top, bottom in (("a", "GA", "NA"), ("b", "NB", "GB")) %}
+{{- mos("pmos", "shift_" ~ side ~ "_source", top, "SN", "VDD") }}
+{%- for segment in range(segments) %}
+xshift_{{ side }}_{{ segment }} {{ top if loop.first else "S" ~ side | upper ~ segment }} {{ bottom if loop.last else "S" ~ side | upper ~ (segment + 1) }} VSS rppd w={{ "%g" % resistor.shift.w }}u l={{ "%g" % resistor.shift.l }}u
+{%- endfor %}
+{{- mos("nmos", "shift_" ~ side ~ "_sink", bottom, "IB", "VSS") }}
+{%- endfor %}
+
+* bleeds, a DC path for B1 and B2 while their rectifier is off
+{{- mos("pmos", "bleed", "B1", "SN", "VDD", "bleed_1") }}
+{{- mos("pmos", "bleed", "B2", "SN", "VDD", "bleed_2") }}
 
 * translinear loop, repeated unit devices
 {%- for unit in range(cell.units) %}
