@@ -28,10 +28,14 @@ def main(argv=None):
     benchmark = commands.add_parser("benchmark", help="ngspice runs until the DC rows hold, model-seeded against blind")
     benchmark.add_argument("--trials", type=int, default=12)
     benchmark.add_argument("--seed", type=int, default=1)
+    benchmark.add_argument("--seeds", type=int, nargs="+", help="run the benchmark at each of these seeds in place of --seed")
     prediction = commands.add_parser("predict", help="print the model's figures against ngspice for the design")
     prediction.add_argument("--samples", type=int, default=40)
     commands.add_parser("crossing", help="run the DC benches at the crossings of the corner ranges")
+    grid = commands.add_parser("span-grid", help="run the DC bench over a grid of programmings, for doc/programming_grid.md")
+    grid.add_argument("--extracted", default="build/pex/pwl_cell.spice", help="the extracted netlist of the first trapezoid cell's runs")
     commands.add_parser("window", help="write the E34 window page: the model's and ngspice's edges at six corners")
+    commands.add_parser("narrow-span", help="write the narrow-span page: the terms of 250/300 uA and the headroom at NA and NB")
     loop_hand = commands.add_parser("loop-hand", help="print the two-pole hand formula of the E34 loop at a corner")
     loop_hand.add_argument("--corner", default="ff")
     loop_hand.add_argument("--temp", type=float)
@@ -71,7 +75,7 @@ def main(argv=None):
                 print(f"size: wrote {design.DESIGN}")
         elif args.command == "benchmark":
             from rioloop.blocks.pwl_cell import sizing
-            sys.stdout.write(sizing.benchmark(design.load(), args.trials, args.seed))
+            sys.stdout.write(sizing.benchmark(design.load(), args.trials, args.seeds or [args.seed]))
         elif args.command == "predict":
             from rioloop.blocks.pwl_cell import prediction
             sys.stdout.write(prediction.table(design.load(), args.samples))
@@ -79,10 +83,18 @@ def main(argv=None):
             from rioloop.blocks.pwl_cell import crossing
             text, _ = crossing.study(design.load())
             sys.stdout.write(text)
+        elif args.command == "span-grid":
+            from rioloop.blocks.pwl_cell import span_grid
+            text, _ = span_grid.study(design.load(), extracted=args.extracted)
+            sys.stdout.write(text)
         elif args.command == "window":
             from rioloop import git_revision
             from rioloop.blocks.pwl_cell import window
             sys.stdout.write(window.document(design.load(), git_revision()))
+        elif args.command == "narrow-span":
+            from rioloop import git_revision
+            from rioloop.blocks.pwl_cell import narrow_span
+            sys.stdout.write(narrow_span.document(design.load(), git_revision()))
         elif args.command == "loop-hand":
             from rioloop.blocks.pwl_cell import loop
             from rioloop.blocks.pwl_cell.programming import PROGRAMMINGS

@@ -19,6 +19,9 @@ VSB = np.round(np.arange(0.0, 1.6001, 0.2), 4)
 VBE = np.round(np.arange(0.2, 1.1001, 0.005), 4)
 VCE = np.round(np.concatenate([[0.0, 0.05, 0.1, 0.15, 0.2, 0.3], np.arange(0.4, 1.8001, 0.2)]), 4)
 
+# Resistors of the passives deck, each an rppd of the design's resistor table
+RESISTORS = ("holder_reference", "shift")
+
 
 def thermal_voltage(temp):
     return THERMAL * (temp + 273.15)
@@ -76,6 +79,7 @@ class Tables:
     mos: dict
     hbt: HbtTable
     resistor_ohm: float
+    shift_ohm: float
 
 
 def _mos_deck(shapes):
@@ -97,10 +101,11 @@ def _mos_deck(shapes):
     return lines, control
 
 
-def _passives_deck(resistor):
-    body = ["* HBT and resistor characterisation", "vc c 0 1", "vbe be 0 0.8", "xq c be 0 0 npn13G2", "vr r 0 1",
-            f"xr r 0 0 rppd w={resistor['w']:g}u l={resistor['l']:g}u"]
-    control = [".control", "set wr_singlescale", "set appendwrite", "op", "print i(vr)"]
+def _passives_deck(resistors):
+    body = ["* HBT and resistor characterisation", "vc c 0 1", "vbe be 0 0.8", "xq c be 0 0 npn13G2"]
+    for name in RESISTORS:
+        body += [f"vr_{name} r_{name} 0 1", f"xr_{name} r_{name} 0 0 rppd w={resistors[name]['w']:g}u l={resistors[name]['l']:g}u"]
+    control = [".control", "set wr_singlescale", "set appendwrite", "op", *(f"print i(vr_{name})" for name in RESISTORS)]
     for collector in VCE:
         control += [f"alter vc dc={collector:g}", f"dc vbe {VBE[0]:g} {VBE[-1]:g} 0.005", "wrdata hbt.txt i(vc) i(vbe)"]
     return "\n".join(body + control + [".endc"])
@@ -132,10 +137,15 @@ def _mos_folder(job):
     return _cached("mos", [corner.process, corner.temp, vars(shape)], lambda: _mos_only_deck(shape), corner, cache)
 
 
-def load(corner, shapes, resistor, cache=CACHE, workers=None):
-    """Device tables for a corner; each device shape is simulated once and then read from the cache."""
+def load(corner, shapes, resistors, cache=CACHE, workers=None):
+    """Device tables for a corner; each device shape is simulated once and then read from the cache. resistors holds
+    w and l of each name of RESISTORS."""
     from concurrent.futures import ProcessPoolExecutor
 
+    absent = [name for name in RESISTORS if not isinstance(resistors.get(name), dict)]
+    if absent:
+        raise ngspice.SimulationError(f"no w and l of the resistors {absent} to characterise")
+    chosen = {name: resistors[name] for name in RESISTORS}
     shapes = sorted(set(shapes), key=lambda shape: (shape.kind, shape.finger_w, shape.l))
     jobs = [(corner, shape, cache) for shape in shapes]
     missing = [job for job in jobs if not (_folder("mos", [corner.process, corner.temp, vars(job[1])], cache)[0] / "done").is_file()]
@@ -144,7 +154,7 @@ def load(corner, shapes, resistor, cache=CACHE, workers=None):
             folders = list(pool.map(_mos_folder, jobs))
     else:
         folders = [_mos_folder(job) for job in jobs]
-    passives = _cached("passives", [corner.res, corner.hbt, corner.temp, resistor], lambda: _passives_deck(resistor), corner, cache)
+    passives = _cached("passives", [corner.res, corner.hbt, corner.temp, chosen], lambda: _passives_deck(chosen), corner, cache)
     return _read(folders, passives, corner, shapes)
 
 
@@ -163,8 +173,20 @@ def _read(folders, passives, corner, shapes):
         raise ngspice.SimulationError(f"device table {passives}/hbt.txt has shape {hbt.shape}")
     collector = np.abs(hbt[:, 1]).reshape(len(VCE), len(VBE)).T
     base = np.abs(hbt[:, 2]).reshape(len(VCE), len(VBE)).T
-    log = (passives / "run.log").read_text()
-    found = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith("i(vr)")]
-    if not found:
-        raise ngspice.SimulationError(f"characterisation in {passives} printed no resistor current")
-    return Tables(corner, mos, HbtTable(corner.temp, collector, base), 1.0 / abs(found[0]))
+    return Tables(corner, mos, HbtTable(corner.temp, collector, base), *resistances(passives))
+
+
+def resistances(passives):
+    """Ohms of each resistor of RESISTORS at 1 V, from the currents that the passives deck printed."""
+    log = (Path(passives) / "run.log").read_text()
+    ohms = []
+    for name in RESISTORS:
+        found = [line.split("=", 1)[1] for line in log.splitlines() if line.strip().lower().startswith(f"i(vr_{name})")]
+        try:
+            current = abs(float(found[0]))
+        except (IndexError, ValueError):
+            raise ngspice.SimulationError(f"characterisation in {passives} printed no current of the {name} resistor") from None
+        if not current > 0:
+            raise ngspice.SimulationError(f"characterisation in {passives} printed a current of {current} A for the {name} resistor")
+        ohms.append(1.0 / current)
+    return ohms

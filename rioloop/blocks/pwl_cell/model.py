@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
+from rioloop.blocks.pwl_cell.design import SHIFT_SEGMENTS
 from rioloop.blocks.pwl_cell.programming import IB, ProgrammingError
 
 
@@ -91,15 +92,35 @@ HBT_AREA_SIGMA = 0.1
 
 LOAD_FINGERS = 40
 
+# Terms that a model can leave out, one at a time, to show what each costs
+TERMS = {
+    "shift_a": "side A as in release 1: rectifier A gates at NA and no shift network on NA",
+    "shift_b": "side B as in release 1: rectifier B gates at NB and no shift network on NB",
+    "shift_error": "shift sources and sinks equal, so that none of their current reaches NA or NB",
+    "bleed": "no bleed current into B1 and B2",
+    "base_current": "no base current in any HBT",
+    "copy_drain": "IX, IR and IL copies at NA and NB at the drain voltage of their diode",
+    "rectifier_drain": "rectifier and turn-around copies at the drain voltage of their diode",
+}
+
+# The cell of release 1 had its rectifier gates at NA and NB and neither shift network nor bleeds
+RELEASE1_TERMS = frozenset({"shift_a", "shift_b", "bleed"})
+
 
 class CellModel:
-    """DC solution of the cell, node by node, from the kit's device tables at one corner."""
+    """DC solution of the cell, node by node, from the kit's device tables at one corner; off names terms of TERMS
+    that the solution leaves out."""
 
-    def __init__(self, design, tables, vdd, sample=None):
+    def __init__(self, design, tables, vdd, sample=None, off=()):
         from rioloop.sim import devices
 
+        unknown = sorted(set(off) - set(TERMS))
+        if unknown:
+            raise ProgrammingError(f"the model has no terms {unknown}; it knows {sorted(TERMS)}")
         self.design, self.tables, self.vdd = design, tables, vdd
+        self.off = frozenset(off)
         self.sample = sample or Sample.nominal(design["cell"]["units"])
+        self.shift_ohm = SHIFT_SEGMENTS * tables.shift_ohm
         self.load = tables.mos[devices.Shape("pmos", 10.0, 1.0)]
         self.shapes = {name: devices.Shape(kind_of(name), device["finger_w"], device["l"])
                        for name, device in design["device"].items()}
@@ -124,10 +145,13 @@ class CellModel:
         pin = bisect(lambda v: self.mos(name, v, drain(v)) - current, 0.0, self.vdd)
         return pin, drain(pin)
 
+    def cascoded_inner(self, name, cascode, gate, vref, top):
+        """Drain of a copy under a low-voltage cascode whose drain is at top."""
+        return bisect(lambda d: self.mos(name, gate, d) - self.mos(cascode, vref - d, top - d, d), 0.0, np.maximum(np.minimum(top, vref), 1e-3))
+
     def cascoded_copy(self, name, cascode, gate, vref, top):
         """Current of a copy under a low-voltage cascode whose drain is at top."""
-        inner = bisect(lambda d: self.mos(name, gate, d) - self.mos(cascode, vref - d, top - d, d), 0.0, np.maximum(np.minimum(top, vref), 1e-3))
-        return self.mos(name, gate, inner)
+        return self.mos(name, gate, self.cascoded_inner(name, cascode, gate, vref, top))
 
     def biases(self, ih, ib=IB, vref=None):
         """Gates of the IH and IB mirrors, VREF, the holder bias gate PB and the PMOS cascode gate VBP; a given VREF
@@ -146,65 +170,111 @@ class CellModel:
         vbp = bisect(lambda v: self.mos("ib_bias_p", gate_b, v) - self.mos("cascode_bias_p", vdd - v, vdd - v), 0.0, vdd)
         return float(gate_h), float(gate_b), vref, float(pb), float(vbp)
 
+    def shift_bias(self, gate_b):
+        """Gate SN of the shift sources and bleeds, a diode fed by the IB copy ib_shift."""
+        vdd = self.vdd
+        return bisect(lambda v: self.mos("ib_shift", gate_b, v) - self.mos("shift_bias", vdd - v, vdd - v), 0.0, vdd)
+
     def sweep(self, programming, ix=None, passes=4, e34=None, vref=None):
-        """Predicted sweep in the columns that rioloop.blocks.pwl_cell.measure reads. A given E34 (V) takes the place
-        of the holder's solution, and a given VREF that of the reference's."""
-        p, vdd = programming, self.vdd
+        """Predicted sweep in the columns that rioloop.blocks.pwl_cell.measure reads, and the inner nodes of NA and NB.
+        A given E34 (V) takes the place of the holder's solution, and a given VREF that of the reference's."""
+        p, vdd, off = programming, self.vdd, self.off
         ix = p.sweep() if ix is None else np.asarray(ix, dtype=float)
         area = self.sample.area
         hbt = self.tables.hbt
         gate_h, gate_b, vref, pb, vbp = self.biases(p.ih, vref=vref)
         forced = e34
 
+        def transistor(vbe, vce, units):
+            collector, base = hbt.currents(vbe, vce, units)
+            return collector, base * (0.0 if "base_current" in off else 1.0)
+
         # input mirrors; the keeper sinks a little current from IX at every point
         keeper = lambda v: self.mos("ix_keeper", gate_b, vdd - v)
         gate_x = bisect(lambda v: self.mos("ix_diode", v, v) - ix - keeper(v), 0.0, vdd)
         cascoded = self.design["cell"]["matching"] == "cascode"
         if cascoded:
-            gate_r, _ = self.cascoded_diode("ir_diode", p.ir, vref)
-            gate_l, _ = self.cascoded_diode("il_diode", p.il, vref)
+            gate_r, inner_r = self.cascoded_diode("ir_diode", p.ir, vref)
+            gate_l, inner_l = self.cascoded_diode("il_diode", p.il, vref)
         else:
             gate_r, gate_l = self.diode_voltage("ir_diode", p.ir), self.diode_voltage("il_diode", p.il)
+            inner_r, inner_l = gate_r, gate_l
+        level = "copy_drain" not in off
 
-        def breakpoint_copy(name, gate, top):
+        def breakpoint_copy(name, gate, inner, top):
+            if not level:
+                return self.mos(f"{name}_copy", gate, inner)
             if cascoded:
                 return self.cascoded_copy(f"{name}_copy", f"{name}_copy_cascode", gate, vref, top)
             return self.mos(f"{name}_copy", gate, top)
 
-        # comparison node NA and rectifier A
-        na = bisect(lambda v: breakpoint_copy("ir", gate_r, v)
-                    - self.mos("ix_copy_a", gate_x, vdd - v) - self.mos("rect_a_diode", vdd - v, vdd - v), 0.0, vdd)
+        # shift currents: sources from SN, sinks from IB, each at its own drain
+        sn = self.shift_bias(gate_b)
+        resistance = self.shift_ohm
+        source_a = lambda g: self.mos("shift_a_source", vdd - sn, vdd - g)
+        source_b = lambda v: self.mos("shift_b_source", vdd - sn, vdd - v)
+        sink_a = lambda v: self.mos("shift_a_sink", gate_b, v)
+        sink_b = lambda g: self.mos("shift_b_sink", gate_b, g)
+        error = 0.0 if "shift_error" in off else 1.0
+        side_a, side_b = "shift_a" not in off, "shift_b" not in off
 
-        # comparison node NB and rectifier B
+        # comparison node NA and rectifier A, solved for GA, which sets NA one shift lower
+        def na_of(ga):
+            return ga - resistance * source_a(ga) if side_a else ga
+
+        def excess_a(ga):
+            v = na_of(ga)
+            ix_a = self.mos("ix_copy_a", gate_x, vdd - v if level else gate_x)
+            shifted = error * (source_a(ga) - sink_a(v)) if side_a else 0.0
+            return breakpoint_copy("ir", gate_r, inner_r, v) - ix_a - self.mos("rect_a_diode", vdd - ga, vdd - v) - shifted
+
+        ga = bisect(excess_a, 0.0, vdd)
+        na = na_of(ga)
+
+        # comparison node NB and rectifier B, solved for GB, which sets NB one shift higher
+        def ix_top(v):
+            return bisect(lambda t: self.mos("ix_cascode_b", t - vbp, t - v, vdd - t) - self.mos("ix_copy_b", gate_x, vdd - t), v, vdd)
+
         def ix_into_nb(v):
-            top = bisect(lambda t: self.mos("ix_cascode_b", t - vbp, t - v, vdd - t) - self.mos("ix_copy_b", gate_x, vdd - t), v, vdd)
-            return self.mos("ix_copy_b", gate_x, vdd - top)
+            return self.mos("ix_copy_b", gate_x, vdd - ix_top(v) if level else gate_x)
 
-        def rect_b_diode(v):
-            inner = bisect(lambda d: self.mos("rect_b_diode", v, d) - self.mos("rect_b_diode_cascode", vref - d, v - d, d),
-                           0.0, np.maximum(np.minimum(v, vref), 1e-3))
-            return self.mos("rect_b_diode", v, inner)
+        def rect_b_inner(gate, v):
+            return bisect(lambda d: self.mos("rect_b_diode", gate, d) - self.mos("rect_b_diode_cascode", vref - d, v - d, d),
+                          0.0, np.maximum(np.minimum(v, vref), 1e-3))
 
-        nb = bisect(lambda v: breakpoint_copy("il", gate_l, v) + rect_b_diode(v) - ix_into_nb(v), 0.0, vdd)
+        def nb_of(gb):
+            return gb + resistance * sink_b(gb) if side_b else gb
+
+        def excess_b(gb):
+            v = nb_of(gb)
+            shifted = error * (source_b(v) - sink_b(gb)) if side_b else 0.0
+            return breakpoint_copy("il", gate_l, inner_l, v) + self.mos("rect_b_diode", gb, rect_b_inner(gb, v)) - ix_into_nb(v) - shifted
+
+        gb = bisect(excess_b, 0.0, vdd)
+        nb = nb_of(gb)
 
         # turn-around of rectifier B
         nt = np.full_like(ix, vdd - 0.8)
         for _ in range(3):
-            turned = self.cascoded_copy("rect_b_copy", "rect_b_copy_cascode", nb, vref, nt)
+            top = nb if "rectifier_drain" in off else nt
+            turned = self.cascoded_copy("rect_b_copy", "rect_b_copy_cascode", gb, vref, top)
             nt = vdd - self.diode_voltage("turn_diode", np.maximum(turned, 1e-15))
 
         # translinear loop, holder and output stack, solved together by passes
         e34, sg = np.full_like(ix, 0.3 if forced is None else forced), np.full_like(ix, 0.7)
         b1, b2, e12 = np.full_like(ix, 1.0), np.full_like(ix, 1.0), np.full_like(ix, 0.28)
         c1, c2 = np.full_like(ix, 1.0), np.full_like(ix, 1.0)
+        bled = 0.0 if "bleed" in off else 1.0
         for _ in range(passes):
-            i3 = self.mos("rect_a_copy", vdd - na, vdd - b1)
-            i4 = self.mos("turn_copy", vdd - nt, vdd - b2)
+            drain_a = na if "rectifier_drain" in off else b1
+            drain_t = nt if "rectifier_drain" in off else b2
+            i3 = self.mos("rect_a_copy", vdd - ga, vdd - drain_a) + bled * self.mos("bleed", vdd - sn, vdd - b1, instance="bleed_1")
+            i4 = self.mos("turn_copy", vdd - nt, vdd - drain_t) + bled * self.mos("bleed", vdd - sn, vdd - b2, instance="bleed_2")
 
             def base_node(current, diode, coupled, collector, low):
                 def excess(v):
-                    ic, ib = hbt.currents(v - e34, v - e34, area[diode])
-                    _, ib_coupled = hbt.currents(v - e12, collector - e12, area[coupled])
+                    ic, ib = transistor(v - e34, v - e34, area[diode])
+                    _, ib_coupled = transistor(v - e12, collector - e12, area[coupled])
                     return ic + ib + ib_coupled - current
                 return bisect(excess, low, low + 1.2)
 
@@ -212,13 +282,13 @@ class CellModel:
             b2 = base_node(i4, "q4", "q2", c2, e34)
 
             def emitters(v):
-                ic1, ib1 = hbt.currents(b1 - v, c1 - v, area["q1"])
-                ic2, ib2 = hbt.currents(b2 - v, c2 - v, area["q2"])
+                ic1, ib1 = transistor(b1 - v, c1 - v, area["q1"])
+                ic2, ib2 = transistor(b2 - v, c2 - v, area["q2"])
                 return ic1 + ib1 + ic2 + ib2
 
             e12 = bisect(lambda v: self.mos("ih_tail", gate_h, v) - emitters(v), 0.0, np.maximum(b1, b2))
-            i1, _ = hbt.currents(b1 - e12, c1 - e12, area["q1"])
-            i2, _ = hbt.currents(b2 - e12, c2 - e12, area["q2"])
+            i1, _ = transistor(b1 - e12, c1 - e12, area["q1"])
+            i2, _ = transistor(b2 - e12, c2 - e12, area["q2"])
 
             # output stack: bench load, cascode, collector
             pins = [vdd - bisect(lambda v: self.load.current(v, v, 0.0, LOAD_FINGERS) - current, 0.0, vdd) for current in (i1, i2)]
@@ -229,15 +299,22 @@ class CellModel:
             # holder: follower bias, shunt gate and E34, unless E34 is given
             if forced is not None:
                 continue
-            ic3, ib3 = hbt.currents(b1 - e34, b1 - e34, area["q3"])
-            ic4, ib4 = hbt.currents(b2 - e34, b2 - e34, area["q4"])
+            ic3, ib3 = transistor(b1 - e34, b1 - e34, area["q3"])
+            ic4, ib4 = transistor(b2 - e34, b2 - e34, area["q4"])
             sink = ic3 + ib3 + ic4 + ib4
             follower = self.mos("holder_bias_copy", vdd - pb, vdd - sg)
             sg = bisect(lambda v: self.mos("holder_shunt", v, e34) - self.mos("holder_bias_copy", vdd - pb, vdd - v) - sink, 0.0, vdd)
             e34 = bisect(lambda v: follower - self.mos("holder_follower", vref - v, sg - v, v), 0.0, vref)
 
+        # inner nodes of the cascoded copies at NA and NB
+        inner = {"xb": ix_top(nb), "bd": rect_b_inner(gb, nb)}
+        if cascoded:
+            inner |= {"irc": self.cascoded_inner("ir_copy", "ir_copy_cascode", gate_r, vref, na),
+                      "ilc": self.cascoded_inner("il_copy", "il_copy_cascode", gate_l, vref, nb)}
         return {"ix": ix, "i1": i1, "i2": i2, "v(ix)": vdd - gate_x, "v(xdut.c1)": c1, "v(xdut.c2)": c2, "v(xdut.e12)": e12,
-                "v(xdut.b1)": b1, "v(xdut.b2)": b2, "v(xdut.e34)": e34, "i3": i3, "i4": i4, "na": na, "nb": nb}
+                "v(xdut.b1)": b1, "v(xdut.b2)": b2, "v(xdut.e34)": e34, "i3": i3, "i4": i4, "na": na, "nb": nb,
+                "ga": ga, "gb": gb, "sn": np.full_like(ix, float(sn)), "nt": nt, "vref": vref, "gate_b": gate_b,
+                "gate_r": gate_r, "gate_l": gate_l, "vbp": vbp, **inner}
 
 
 def current_gap(model, collector, gate, pin, current, instance):
@@ -263,22 +340,22 @@ def shapes_of(design):
 _TABLES = {}
 
 
-def tables_for(design, corner, cache=None):
-    """Device tables of a design at a corner, kept in memory once read."""
+def tables_for(design, corner, cache=None, workers=None):
+    """Device tables of a design at a corner, kept in memory once read; workers caps the ngspice runs at a time."""
     from rioloop.sim import devices
 
-    resistor = design["resistor"]["holder_reference"]
-    key = (corner, tuple(shapes_of(design)), resistor["w"], resistor["l"], cache)
+    resistors = {name: design["resistor"][name] for name in devices.RESISTORS}
+    key = (corner, tuple(shapes_of(design)), tuple((name, part["w"], part["l"]) for name, part in resistors.items()), cache)
     if key not in _TABLES:
-        _TABLES[key] = devices.load(corner, shapes_of(design), resistor, **({"cache": cache} if cache else {}))
+        _TABLES[key] = devices.load(corner, shapes_of(design), resistors, workers=workers, **({"cache": cache} if cache else {}))
     return _TABLES[key]
 
 
-def predict(design, corner, programming, sample=None, cache=None):
+def predict(design, corner, programming, sample=None, cache=None, off=()):
     """Figures of the DC bench at one corner, as rioloop.blocks.pwl_cell.measure reads them from the predicted sweep."""
     from rioloop.blocks.pwl_cell import measure
 
-    model = CellModel(design, tables_for(design, corner, cache), corner.vdd, sample)
+    model = CellModel(design, tables_for(design, corner, cache), corner.vdd, sample, off)
     return measure.figures(model.sweep(programming), programming)
 
 
@@ -344,8 +421,11 @@ def estimate_area(design):
     rows = -(-2 * units // columns)
     arrays = 2 * (columns + 2) * (rows + 2) * UNIT_UM[0] * UNIT_UM[1]
     capacitor = design["capacitor"]["holder_compensation"]
-    resistor = design["resistor"]["holder_reference"]
+    resistor, shift = design["resistor"]["holder_reference"], design["resistor"]["shift"]
     passives = (capacitor["w"] + 4) * (capacitor["l"] + 4) + (resistor["w"] + 4) * (resistor["l"] + 4)
+
+    # two shifts of SHIFT_SEGMENTS segments each
+    passives += 2 * design_file.SHIFT_SEGMENTS * (shift["w"] + 4) * (shift["l"] + 4)
     del design_file
     return ROUTING_FACTOR * (mos + arrays + passives)
 

@@ -1,6 +1,7 @@
 """Sizing search of the cell"""
 
 import copy
+import json
 import math
 import sys
 import tomllib
@@ -151,20 +152,34 @@ class Evaluation:
 
 
 def least_margin(dc_rows, measured):
-    """The least margin of the DC rows over [(bench, label, figures)] of the corner points, and where it falls."""
+    """The least margin of the DC rows over [(bench, label, figures)] of the corner points, and where it falls; a row
+    whose bench has no figures at all has no margin."""
     worst, where = math.inf, ""
     for run_name, label, found in measured:
         for row in dc_rows:
             bench, name = row["figure"].split(".")
             if bench == run_name and margin(row, found[name]) < worst:
                 worst, where = margin(row, found[name]), f"{row['name']} at {label}"
+    benches = {run_name for run_name, _, _ in measured}
+    unmeasured = [row["name"] for row in dc_rows if row["figure"].split(".")[0] not in benches]
+    if unmeasured:
+        return -math.inf, f"{unmeasured[0]}, whose bench has no figures"
     return worst, where
+
+
+def dc_programmings(dc_rows):
+    """The programmings of PROGRAMMINGS, which must hold the bench of every DC row."""
+    known = {f"dc_{name}" for name in PROGRAMMINGS}
+    missing = sorted({row["figure"].split(".")[0] for row in dc_rows} - known)
+    if missing:
+        raise SizingError(f"the DC rows read {', '.join(missing)}, which no programming of PROGRAMMINGS runs")
+    return list(PROGRAMMINGS.values())
 
 
 def evaluate(design, folder, mismatch=0, seed=1, workers=None):
     """Worst normalised margin of the DC rows over every corner point, and of the Monte Carlo rows if asked."""
     dc_rows, mc_rows = rows()
-    runs = [decks.dc_run(design, programming, corner) for programming in PROGRAMMINGS.values() for corner in points()]
+    runs = [decks.dc_run(design, programming, corner) for programming in dc_programmings(dc_rows) for corner in points()]
     outcomes = ngspice.run_batch(runs, Path(folder) / "dc", workers)
     measured, figures, failed, failing = [], {}, [], ""
     for outcome in outcomes:
@@ -211,6 +226,9 @@ def evaluate(design, folder, mismatch=0, seed=1, workers=None):
 
 
 # First proposal from the model
+
+# Keep the search's ngspice runs, device tables included, to two cores, because the machine is shared with other runs
+WORKERS = 2
 
 # The IX pin must keep 0.4 V at 1.62 V, which leaves 1.22 V for the diode; 0.12 V of it is kept as margin.
 HEADROOM_V = 1.1
@@ -273,11 +291,24 @@ def headroom(design, tables_by_corner):
     return worst
 
 
+def sampled_programmings(mc_rows):
+    """The programmings of the benches that the Monte Carlo rows read."""
+    benches = {row["figure"].split(".")[0] for row in mc_rows}
+    unknown = sorted(benches - {f"dc_{name}" for name in PROGRAMMINGS})
+    if not benches:
+        raise SizingError("there are no Monte Carlo rows to hold the mismatch budget on")
+    if unknown:
+        raise SizingError(f"the Monte Carlo rows read {', '.join(unknown)}, which no programming of PROGRAMMINGS runs")
+    return [programming for programming in PROGRAMMINGS.values() if f"dc_{programming.name}" in benches]
+
+
 def propose(base, report=say, cache=None):
     """The smallest design of the search space whose headroom and mismatch estimates meet the plan's budgets."""
     known = ngspice.corners(LIMITS)
     slow = [known["ss"], known["ss"].at(temp=125)]
     typical = known["tt"]
+    _, mc_rows = rows()
+    sampled = sampled_programmings(mc_rows)
     candidates = []
     fixed = choice_of(base)
     import itertools
@@ -290,11 +321,14 @@ def propose(base, report=say, cache=None):
     report(f"proposal: {len(candidates)} candidates, smallest gate area first")
     for area, choice in candidates:
         design = apply(base, choice)
-        volts = headroom(design, [tables_for(design, corner, cache) for corner in slow])
+        volts = headroom(design, [tables_for(design, corner, cache, WORKERS) for corner in slow])
         if volts > HEADROOM_V:
             continue
-        tables = tables_for(design, typical, cache)
-        sigma = max(max(mismatch_sigma(design, tables, programming).values()) for programming in PROGRAMMINGS.values())
+        tables = tables_for(design, typical, cache, WORKERS)
+        # Hold the mismatch budget on the programmings of the Monte Carlo rows only, because the narrow span of
+        # 250_300 has no such row, and no design of the space keeps its breakpoint sigma within the budget there
+        # (the least is 1.48% of S against 1.0%)
+        sigma = max(max(mismatch_sigma(design, tables, programming).values()) for programming in sampled)
         if SYSTEMATIC_PCT + 3 * sigma > MISMATCH_BUDGET_PCT:
             continue
         report(f"proposal: {choice} with {area:.0f} um2 of gate, gate-source voltage {volts:.3f} V at ss, "
@@ -344,8 +378,10 @@ def score(worst, area):
     return min(worst, MARGIN_TARGET) - area / AREA_SCALE_UM2
 
 
-def search(base, trials, seed=1, seeded=True, mismatch=40, folder=ROOT / "build" / "sizing", report=say, cache=None, stop_when_met=False):
-    """Optuna's TPE sampler over SPACE, maximising score(); returns (best choice, trial log)."""
+def search(base, trials, seed=1, seeded=True, mismatch=40, folder=ROOT / "build" / "sizing", report=say, cache=None,
+           stop_when_met=False, workers=WORKERS, evaluations=None):
+    """Optuna's TPE sampler over SPACE, maximising score(); returns (best choice, trial log). A choice found in
+    evaluations (by the JSON text of the choice and the sample count) takes that evaluation, and each new one is added there."""
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -361,11 +397,16 @@ def search(base, trials, seed=1, seeded=True, mismatch=40, folder=ROOT / "build"
             design = apply(base, choice)
         except design_file.DesignError as error:
             report(f"trial {trial.number}: not a valid design ({error})")
+            log.append({"trial": trial.number, "choice": choice, "worst": -math.inf, "where": f"not a valid design ({error})",
+                        "runs": runs, "gate_area_um2": None, "failed": 0})
             return -10.0
-        found = evaluate(design, Path(folder) / f"trial{trial.number:03d}", mismatch)
+        key = json.dumps([choice, mismatch], sort_keys=True)
+        found = (evaluations or {}).get(key) or evaluate(design, Path(folder) / f"trial{trial.number:03d}", mismatch, workers=workers)
+        if evaluations is not None:
+            evaluations[key] = found
         runs += found.runs
         log.append({"trial": trial.number, "choice": choice, "worst": found.worst, "where": found.where, "runs": runs,
-                    "gate_area_um2": gate_area(design)})
+                    "gate_area_um2": gate_area(design), "failed": len(found.failed)})
         report(f"trial {trial.number}: worst margin {found.worst:+.3f} at {found.where}, {found.runs} runs, "
                f"{runs} in all, gate area {gate_area(design):.0f} um2")
         if stop_when_met and found.worst >= 0:
@@ -377,36 +418,106 @@ def search(base, trials, seed=1, seeded=True, mismatch=40, folder=ROOT / "build"
     return {name: best.params[name] for name in SPACE}, log
 
 
-def benchmark(base, trials, seed=1, report=say):
-    """ngspice runs until every DC row holds on the schematic, for the seeded and the blind search, as a document."""
+# Benchmark of the seeded search against the blind one
+
+@dataclass
+class Count:
+    """A count of one search: exact where the search met every DC row, a lower bound where it stopped at the cap."""
+
+    value: float
+    met: bool
+
+    def __str__(self):
+        return f"{self.value:g}" if self.met else f"more than {self.value:g}"
+
+
+def spread(counts):
+    """(median, least, greatest) of counts, each a Count that is a lower bound where a count at or below it is one."""
+    if not counts:
+        raise SizingError("no counts to take a median of")
+    # Sort a lower bound after an exact count of the same value, because its true count is larger
+    ordered = sorted(counts, key=lambda count: (count.value, not count.met))
+    middle = len(ordered) // 2
+    chosen = ordered[middle - 1:middle + 1] if len(ordered) % 2 == 0 else [ordered[middle]]
+    median = Count(float(np.mean([count.value for count in chosen])), all(count.met for count in ordered[:middle + 1]))
+    return median, ordered[0], Count(ordered[-1].value, all(count.met for count in ordered))
+
+
+def search_counts(base, trials, seed, seeded, report=say, workers=WORKERS, evaluations=None):
+    """Trials and ngspice runs of one search until every DC row holds, as Counts, its wall time and its trial log."""
     import time
 
-    results = {}
-    for seeded in (True, False):
-        label = "model-seeded" if seeded else "blind"
-        start = time.monotonic()
-        _, log = search(base, trials, seed, seeded, mismatch=0, folder=ROOT / "build" / "benchmark" / label,
-                        report=lambda text: report(f"{label} {text}"), stop_when_met=True)
-        met = next((entry for entry in log if entry["worst"] >= 0), None)
-        results[label] = (met, len(log), log[-1]["runs"] if log else 0, time.monotonic() - start)
+    label = "model-seeded" if seeded else "blind"
+    start = time.monotonic()
+    _, log = search(base, trials, seed, seeded, mismatch=0, folder=ROOT / "build" / "benchmark" / label / f"seed{seed}",
+                    report=lambda text: report(f"{label} seed {seed} {text}"), stop_when_met=True, workers=workers, evaluations=evaluations)
+    met = next((entry for entry in log if entry["worst"] >= 0), None)
+    runs = log[-1]["runs"] if log else 0
+    if met:
+        return {"trials": Count(met["trial"] + 1, True), "runs": Count(met["runs"], True), "worst": met["worst"],
+                "seconds": time.monotonic() - start, "log": log}
+    return {"trials": Count(len(log), False), "runs": Count(runs, False), "worst": None, "seconds": time.monotonic() - start,
+            "log": log}
+
+
+# The cap of trials that the benchmark was first run with
+FULL_TRIALS = 12
+
+
+def benchmark(base, trials, seeds=(1,), report=say, workers=WORKERS, counts=search_counts):
+    """ngspice runs until every DC row holds on the schematic, for the seeded and the blind search at each seed, as a
+    document."""
+    labels = ("model-seeded", "blind")
+    evaluations = {}
+    results = {(label, seed): counts(base, trials, seed, label == "model-seeded", report, workers, evaluations)
+               for seed in seeds for label in labels}
+    dc_rows, _ = rows()
+    benches = [f"dc_{programming.name}" for programming in dc_programmings(dc_rows)]
+    per_trial = len(benches) * len(points())
     revision = git_revision()
-    lines = [f"<!-- Generated by `python -m rioloop benchmark --trials {trials} --seed {seed}` at commit {revision}; do not edit. -->",
+    command = f"python -m rioloop benchmark --trials {trials} --seeds {' '.join(str(seed) for seed in seeds)}"
+    lines = [f"<!-- Generated by `{command}` at commit {revision}; do not edit. -->",
              "# Sizing benchmark", "",
              "Both searches use Optuna's TPE sampler with the same seed, the same choices and a cap of "
-             f"{trials} trials. Each trial runs both DC benches at the 27 corner points on the schematic. "
+             f"{trials} trials. Each trial runs every DC bench of the sign-off ({', '.join(benches)}) at the "
+             f"{len(points())} corner points on the schematic, {per_trial} ngspice runs, with {workers} runs at a time. "
              "The model-seeded search starts from the model's proposal, the blind one from the sampler's own first draws. "
              "A search stops at the first trial whose worst margin over the DC rows is not negative. "
              "The proposal also reads device tables, one ngspice run of a single device for each device shape and corner "
-             "(at most 48 for the whole search space), which are kept in build/devices and are not counted here.", "",
-             "| Search | Trials run | First trial that met every DC row | ngspice runs until then | Wall time (s) |", "|---|---|---|---|---|"]
-    for label, (met, count, runs, seconds) in results.items():
-        first = f"trial {met['trial']}, worst margin {met['worst']:+.3f}" if met else f"none in {count} trials"
-        until = met["runs"] if met else f"more than {runs}"
-        lines.append(f"| {label} | {count} | {first} | {until} | {seconds:.0f} |")
-    seeded, blind = results["model-seeded"][0], results["blind"][0]
-    if seeded and blind:
-        lines += ["", f"The blind search needed {blind['runs'] / seeded['runs']:.1f} times the ngspice runs of the seeded one."]
-    elif seeded:
-        lines += ["", f"The blind search met no trial within the cap, so it needs more than "
-                      f"{results['blind'][2] / seeded['runs']:.1f} times the ngspice runs of the seeded one."]
+             "(at most 48 for the whole search space), which are kept in build/devices and are not counted here. "
+             f"The benchmark was run at seed{'s' if len(seeds) > 1 else ''} {', '.join(str(seed) for seed in seeds)}. A trial whose choices an earlier "
+             "search of the benchmark had run takes that evaluation again, because the runs are deterministic. Its runs are "
+             "counted all the same, but its wall time is not spent again (the first trial of the model-seeded search is "
+             "the proposal at every seed). "
+             f"The whole benchmark took {sum(found['seconds'] for found in results.values()) / 60:.0f} minutes of wall time."
+             + (f" The cap of {trials} trials is below the {FULL_TRIALS} of the first benchmark, so a search that stops "
+                "at the cap gives a lower bound only, and the counts are a check that the search runs over every bench "
+                "rather than a measure of its speed." if trials < FULL_TRIALS else ""), "",
+             "| Seed | Search | Trials until every DC row held | Worst margin then | ngspice runs until then | Wall time (s) |",
+             "|---|---|---|---|---|---|"]
+    for (label, seed), found in results.items():
+        worst = f"{found['worst']:+.3f}" if found["worst"] is not None else "none met"
+        lines.append(f"| {seed} | {label} | {found['trials']} | {worst} | {found['runs']} | {found['seconds']:.0f} |")
+    lines += ["", "## Median and spread over the seeds", "",
+              "A count of a search that met no trial within the cap is a lower bound, and so is a median or greatest "
+              "count that rests on one.", "",
+              "| Search | Trials, median | least | greatest | ngspice runs, median | least | greatest |",
+              "|---|---|---|---|---|---|---|"]
+    for label in labels:
+        trial_counts = spread([results[(label, seed)]["trials"] for seed in seeds])
+        run_counts = spread([results[(label, seed)]["runs"] for seed in seeds])
+        lines.append(f"| {label} | " + " | ".join(str(count) for count in trial_counts + run_counts) + " |")
+
+    # list every trial with its least margin
+    lines += ["", "## Trials", "",
+              "The worst margin of a trial is the least normalised margin over the DC rows and corner points. A trial with "
+              "a failed ngspice run (one that did not converge) has no margin, and its row names the last run that failed.", "",
+              "| Seed | Search | Trial | Worst margin | Where | Failed runs | Gate area (um2) | Choices |",
+              "|---|---|---|---|---|---|---|---|"]
+    for (label, seed), found in results.items():
+        for entry in found["log"]:
+            worst = "none" if entry["worst"] == -math.inf else f"{entry['worst']:+.3f}"
+            area = "" if entry["gate_area_um2"] is None else f"{entry['gate_area_um2']:.0f}"
+            choice = ", ".join(f"{name} {value}" for name, value in entry["choice"].items())
+            lines.append(f"| {seed} | {label} | {entry['trial']} | {worst} | {entry['where']} | {entry['failed']} | {area} | {choice} |")
     return "\n".join(lines) + "\n"

@@ -65,10 +65,12 @@ The reports in doc/ are made outside CI, from a built tree (`make signoff` first
 | doc/mismatch.md | `python -m rioloop mismatch LABEL=VALUES_CSV ... > doc/mismatch.md`, with the values.csv of each Monte Carlo run |
 | doc/prediction.md | `python -m rioloop predict > doc/prediction.md` |
 | doc/crossing_study.md | `python -m rioloop crossing > doc/crossing_study.md` |
+| doc/programming_grid.md | `python -m rioloop span-grid > doc/programming_grid.md`, after `make layout extract` (`--extracted` names another extracted netlist) |
 | doc/e34_window.md | `python -m rioloop window > doc/e34_window.md` |
+| doc/narrow_span.md | `python -m rioloop narrow-span > doc/narrow_span.md` |
 | doc/margins.md | `python -m rioloop.views.report build/signoff/pwl_cell/spec/values.csv --limits signoff/pwl_cell.limits.toml --title "RUN" > doc/margins.md`, after a whole sign-off run |
 | doc/verilog_a.md and views/pwl_cell.va | `python -m rioloop veriloga > doc/verilog_a.md` |
-| doc/sizing_benchmark.md | `python -m rioloop benchmark > doc/sizing_benchmark.md` |
+| doc/sizing_benchmark.md | `python -m rioloop benchmark > doc/sizing_benchmark.md`, with `--seeds` for more than one seed |
 | doc/bench_timing.md (written by hand) | `python studies/bench_cost.py RUN_FOLDER OUT SCRIPT` for the CPU seconds of a bench, and `python studies/compare_runs.py BEFORE AFTER` for the change of every figure between two sign-off runs, with PYTHONPATH set to the repository |
 | design/pwl_cell.toml | `python -m rioloop size`, the sizing search |
 | doc/extraction.md, capacitance per net | `python -m rioloop.extract.capacitance build/pex/pwl_cell.spice build/extracted/pwl_cell.spice`, with Magic's netlist made as the extraction note says |
