@@ -81,3 +81,31 @@ def test_missing_netlist_fails(tmp_path):
     header.write_text("* empty header\n")
     with pytest.raises(pex.PexError, match="does not exist"):
         pex.run(tmp_path, header, tmp_path / "absent.spice")
+
+
+def test_ramp_sweep_holds_both_ramps_and_the_measure_points():
+    for programming in PROGRAMMINGS.values():
+        points = programming.ramp_sweep()
+        print(f"pex: {programming.name}, {len(points)} ramp points of {len(programming.sweep())}")
+        span, step = programming.span, programming.step
+        assert points[0] == pytest.approx(programming.il - span / 10, abs=step * 1e-6)
+        assert points[-1] == pytest.approx(programming.ir + span / 10, abs=step * 1e-6)
+        assert set(np.round(points, 12)) <= set(np.round(programming.sweep(), 12))
+        for knee in (programming.il, programming.ir):
+            assert np.isclose(points, knee, rtol=0, atol=step * 1e-6).any()
+
+        # Every point between 10 and 90 percent of I_H of the whole sweep is kept
+        ix = programming.sweep()
+        inner = ix[(ix > programming.il) & (ix < programming.ir)]
+        assert set(np.round(inner, 12)) <= set(np.round(points, 12))
+
+
+def test_ramp_sweep_reads_the_same_slope_as_the_whole_sweep():
+    programming = PROGRAMMINGS["50_350"]
+    whole = scaled(programming, 1.01, 0.98)
+    chosen = np.isin(np.round(whole["ix"], 12), np.round(programming.ramp_sweep(), 12))
+    part = {key: value[chosen] for key, value in whole.items()}
+    full_ramps, part_ramps = pex.measure.ramps(whole, programming), pex.measure.ramps(part, programming)
+    for output in ("i1", "i2"):
+        assert part_ramps[output][0] == pytest.approx(full_ramps[output][0], rel=1e-9)
+    assert full_ramps["i1"][0] == pytest.approx(-1.01 * programming.slope, rel=1e-6)

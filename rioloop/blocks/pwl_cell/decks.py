@@ -13,9 +13,9 @@ def cell_netlist(design):
     return TEMPLATES.get_template("pwl_cell.spice.j2").render(**design, segments=design_file.SHIFT_SEGMENTS)
 
 
-def dc_bench(design, programming):
+def dc_bench(design, programming, points=None):
     p = programming
-    points = p.sweep()
+    points = p.sweep() if points is None else points
     pairs = [f", {index}, {value:.12g}" for index, value in enumerate(points)]
     pwl = ["".join(pairs[first:first + 6]) for first in range(0, len(pairs), 6)]
     return TEMPLATES.get_template("dc.sp.j2").render(

@@ -53,12 +53,16 @@ def run(folder, header_path, extracted, schematic=SCHEMATIC, vdd=1.8):
         for name in RELEASE1:
             programming = PROGRAMMINGS[name]
             place = Path(folder) / f"{label}_{name}"
-            body = ngspice.strip_title(decks.dc_bench(design, programming))
+
+            # Sweep only from I_L - S/10 to I_R + S/10, where both ramps lie, because the whole sweep of 50_350 on
+            # the schematic fails to converge at its second point (ix = 8 uA) at ss, -40 C, 1.62 V
+            points = programming.ramp_sweep()
+            body = ngspice.strip_title(decks.dc_bench(design, programming, points))
             print(f"pex: {label} netlist, {name}", flush=True)
             errors = ngspice.run_deck(place, _deck(header, body, Path(netlist).resolve(), vdd))
             if errors:
                 raise PexError(f"ngspice failed on the {label} netlist for {name}: {errors}; see {place}/run.log")
-            sweeps[label][name] = measure.read_sweep(place / "dc.txt", programming)
+            sweeps[label][name] = measure.read_sweep(place / "dc.txt", programming, points)
     return sweeps
 
 

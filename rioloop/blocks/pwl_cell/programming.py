@@ -88,6 +88,12 @@ class Programming:
         ends[[0, -1]] = True
         return grid[near | (index % COARSE == 0) | ends]
 
+    def ramp_sweep(self):
+        """The points of sweep() from I_L - S/10 to I_R + S/10, which hold both ramps and both knees."""
+        points = self.sweep()
+        tolerance = self.step * 1e-3
+        return points[(points >= self.il - self.span / 10 - tolerance) & (points <= self.ir + self.span / 10 + tolerance)]
+
 
 # The two cases of Fig. 5 of the Iasi paper at I_H = 100 uA, the ends of the I_H range, and the second cell of the
 # trapezoid, whose span of 50 uA is the narrowest of the range
