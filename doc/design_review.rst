@@ -390,9 +390,9 @@ give what the project's cell does with the same case.
        limit of the DC testbench), but B1 and B2 still have no path of their own. The narrow-span rectifiers of
        issue 15 must give every node a defined DC path, and they take this case along.
      - The DC benches of the sign-off at every corner point and sample, and the corner-crossing study.
-     - Open. No run of the project's cell failed to converge in the sign-off named in Margins or in the 160 runs
-       of the corner-crossing study of commit f9827a5. With the follower at 37.5 uA, one run of the E34 window
-       study (rppd of 56 um, ff MOS, wcs resistors, 125 C, 1.62 V, commit e76fc07) did not converge.
+     - Fixed for the DC path, open for convergence. Since commit 38bfb79 a bleed of about 20 nA (sg13_hv_pmos 1/30 um
+       from SN) feeds each of B1 and B2, so Q3 and Q4 keep a path while their rectifier is off (R15-4). Sweeps of the
+       schematic still stop at a few corner points, which R15-1 records.
    * - R14-2 The tail runs far above I_H while IB is absent
      - Every cascode gate hangs on VREF, which comes from IB. With IB arriving 3 us after the programming, the IH
        diode cascode is off, the IH pin rises to VDD and the tail copy sinks 1,158 uA at ff, 125 C, 1.98 V
@@ -442,3 +442,94 @@ give what the project's cell does with the same case.
        tolerance of 1e-4.
      - The E34 loop bench at every corner point.
      - Fixed in this change.
+
+Findings of the review of the level-shifted rectifiers
+------------------------------------------------------
+
+The level shift of the rectifier gates (issue 15, commit 38bfb79) is a change of the architecture. A review read
+only the requirements, the plan and a proposal that describes the shift networks and the bleeds, with the rendered
+netlist of commit 38bfb79. It ran its own benches of that netlist with ideal programming sources: 232 DC sweeps
+over every programming of the specification and 100/200 uA at the 27 corner points and at two crossings at
+125 C, 1.62 V, a 200-instance mismatch run of the shift devices and a 40-sample Monte Carlo of the cell at tt.
+The last two columns give what the project has done with each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 8 20 18 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R15-1 Sweep points do not converge from the point before
+     - At ss, -40 C, 1.62 V ngspice falls back on gmin stepping at the first point past each knee (250/300 uA at
+       ix = 251 uA, 50/350 uA at 54 and 354 uA), where NB jumps from 0.44 to 0.99 V or NA from 0.68 to 1.04 V in
+       one step of S/50. 184 of the review's 231 finished sweeps fell back at least once after the initial
+       operating point. While a rectifier is off its shift collapses (the side B sink carries 0.08 uA with GB at
+       1 mV at ix = 0), and the node must swing back within one step.
+     - convergence
+     - None found. A clamp of NA and NB in the off state was proposed and not tried. Bench options do not remove
+       it (see Convergence of the DC benches). The extracted-against-schematic slope check sweeps only from
+       I_L - S/10 to I_R + S/10, because the whole schematic sweep of 50/350 uA at ss, -40 C, 1.62 V stops at
+       its second point.
+     - studies/convergence_count.py and the page Convergence of the DC benches. Every sign-off bench runs on the
+       extracted netlist and fails on a sweep that stops.
+     - Open. On the schematic 3 of 216 runs stop (5 benches and 3 further programmings at the 27 corner points),
+       and ngspice falls back on gmin stepping 3.3 times a run. On the extracted netlist none of 135 runs stops.
+   * - R15-2 One run gives no data
+     - The review's bench of 50/350 uA at ss, 27 C, 1.98 V (I_H = 100 uA) stops at its first point, ix = 0, after
+       every fallback of ngspice. A lone operating point at ix = 0 converges, and a sweep that starts at 6 uA
+       completes.
+     - convergence
+     - None. The project's bench starts 50/350 at ix = 2 uA and converges at this corner point on the schematic
+       and on the extracted netlist; its own stops are those of R15-1.
+     - As R15-1.
+     - Open, with R15-1.
+   * - R15-3 Copies at NA and NB leave saturation at ss, -40 C, 1.62 V
+     - With rectifier A at 144 uA (50/350 uA, ix = 48 uA) its source-gate voltage of 1.053 V and the shift of
+       0.343 V leave NA at 0.224 V, so the IR copy has 0.22 V against 0.25 V, its cascode none, and it sinks 3.6%
+       less. ix_cascode_b at the right knee (250/300 uA) has 0.07 V against 0.15 V, and ix_copy_b is 2.6% of i4
+       short. The IL cascode at the left knee of 250/300 uA has 0.03 V against 0.11 V.
+     - margin
+     - None kept. Two of the review's fixes were run on the schematic at the 27 corner points of the five benches
+       and lost margin: one shift segment on side A (slope_250_300 at 3.67% against 2.85%) and rectifier B of 20
+       fingers (slope_250_300 at 3.03% and plateau_250_300 at 1.60% against 1.53%).
+     - The headroom tables of the page Narrow span, model against ngspice.
+     - Held. Every row holds with the copies short. The page Narrow span gives the cost: with the copies' drains
+       held at their diode's voltage, slope_250_300 at ff, 125 C, 1.98 V goes from 2.85% to 2.45%.
+   * - R15-4 B1, B2 and the shift nodes when a rectifier is off
+     - Claim of the proposal. At I_R + S/10, GA sits 0.079 V below VDD and the shift source leaves saturation. At
+       I_L - S/10 the side B sink starves. The bleeds hold B1 and B2 at 21.2 to 21.7 nA.
+     - convergence
+     - The bleeds of commit 38bfb79.
+     - The DC benches at every corner point.
+     - Held. Every node keeps a DC path.
+   * - R15-5 Mismatch of a shift source against its sink
+     - Over 200 instances at tt the offset of side A is 0.106 uA (one sigma) and of side B 0.099 uA, on a shift
+       current of 6.75 uA. At three sigma this moves a breakpoint of 250/300 uA by 1.27% and 1.19% of S. The
+       systematic offset of side B is +0.19 to +0.27 uA at I_L (up to 1.06% of S at ff, 125 C, 1.98 V).
+     - binding row
+     - None. The specification holds no Monte Carlo row at 250/300 uA.
+     - breakpoint_250_300 at every corner point, and mismatch_i1_right_150_250 and its kin at 150/250 uA.
+     - Held for the rows of the specification. The review's 40-sample Monte Carlo of the whole cell at 250/300 uA
+       reads breakpoints up to 6.2% of S at mean plus three sigma (5.9% with the shift devices matched), and the
+       model's smallest breakpoint sigma over the sizing space is 1.48% of S (Sizing benchmark). No row binds it.
+   * - R15-6 The bleed against the off rows
+     - The off output of 250/300 uA at I_L - S/10 is 0.080% of I_H at ss, all of it bleed, and 0.155% at ff,
+       125 C, 1.98 V, where rectifier B leaks another 0.075% because the collapsed shift leaves GB at 0.145 V.
+     - margin
+     - None needed.
+     - off_250_300 at every corner point.
+     - Held.
+   * - R15-7 Rated voltages of the shift devices
+     - The level shift of the plan's study uses sg13_lv source followers, which see about 1.95 V from drain to
+       source when a rectifier is off, above their rating.
+     - breakdown
+     - The project's shift is made of sg13_hv devices and rppd only. Every node of the cell lies between VSS and
+       VDD in DC, so no MOS device sees more than 1.98 V across any two terminals at the highest supply, against
+       the 3.3 V of the sg13_hv devices. The HBTs' VCE is held by the vce rows.
+     - tests/test_design.py (test_netlist_has_no_ideal_element reads every device line of the rendered netlist as
+       npn13G2, sg13_hv_nmos, sg13_hv_pmos, rppd or cap_cmim) and the vce rows at every corner point.
+     - Held.

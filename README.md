@@ -73,6 +73,7 @@ The reports in doc/ are made outside CI, from a built tree (`make signoff` first
 | doc/sizing_benchmark.md | `python -m rioloop benchmark > doc/sizing_benchmark.md`, with `--seeds` for more than one seed |
 | doc/bench_timing.md (written by hand) | `python studies/bench_cost.py RUN_FOLDER OUT SCRIPT` for the CPU seconds of a bench, and `python studies/compare_runs.py BEFORE AFTER` for the change of every figure between two sign-off runs, with PYTHONPATH set to the repository |
 | design/pwl_cell.toml | `python -m rioloop size`, the sizing search |
+| doc/convergence.md (written by hand) | `python studies/convergence_count.py FOLDER` for the count of DC runs that stop over the 27 corner points, with PYTHONPATH set to the repository |
 | doc/extraction.md, capacitance per net | `python -m rioloop.extract.capacitance build/pex/pwl_cell.spice build/extracted/pwl_cell.spice`, with Magic's netlist made as the extraction note says |
 
 Run them with the project's interpreter (.venv/bin/python).

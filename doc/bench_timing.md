@@ -27,6 +27,9 @@ Each DC run now sweeps S/50 steps within S/5 of each knee and S/10 steps elsewhe
 | dc_50_350 | 84 | 48 | 27 + 40 | 5,628 | 3,216 |
 | dc_ih50_150_250 | | 63 | 27 | | 1,701 |
 | dc_ih150_150_250 | | 63 | 27 | | 1,701 |
+| dc_250_300 | | 98 | 27 | | 2,646 |
+
+The bench dc_250_300 (issue 15) has S = 50 uA, so its S/50 steps of 1 uA within S/5 of each knee make 98 points from 0 to 325 uA. The pex bench now sweeps only from I_L - S/10 to I_R + S/10, 37 points for each of 150/250 and 50/350 uA on each netlist, in place of 63 and 48 (see Convergence of the DC benches).
 
 The Monte Carlo runs sweep the same points as the corner runs. signoff runs a sample with the bench's own deck and gives the deck nothing it could test, so one deck serves both. The shift statistic reads both ramps and the plateau and off levels on each side, which the coarse S/10 points still give.
 

@@ -78,11 +78,13 @@ The PMOS rows are stacked in the same way. The near row holds ix_cascode_b, the 
 
 | Figure | Value | Run |
 |---|---|---|
-| Width | 361.7 um | `make layout` at commit 47c8648 |
-| Height | 230.2 um | the same run |
-| Area (pwl_cell.area_um2) | 83,265 um2 | the sign-off of `.ci/run` on a clean clone of commit 47c8648 |
+| Width | 423.6 um | `make layout` at commit 38bfb79 |
+| Height | 224.1 um | the same run |
+| Area (pwl_cell.area_um2) | 94,929 um2 | the same run |
 
-With 24 units a loop transistor the cell was 318.5 x 221.1 um, 70,439 um2, once the IB pin and its mirror were added (`make layout` at commit 78c14e0), and 308.1 x 224.3 um, 69,107 um2, before them (`signoff run signoff/pwl_cell.toml -j 2` on the working tree of commit 84da147 with the common-centroid mirrors). Before the common-centroid mirrors it was 308.1 x 219.3 um, 67,567 um2 (`signoff run signoff/pwl_cell.toml` at commit ab72bb1). The area stretch row asks for at most 10,000 um2, which the sized cell misses by a factor of 8.3 (the first cut, with 16 units a loop transistor, took 44,501 um2 at commit e3aa3b2). Most of the area is taken by the wide mirror devices (200 to 600 um of width, up to 4 um long) and by the two HBT arrays with their dummy rings.
+The level shifts of the rectifier gates (commit 38bfb79) add four rppd segments of 0.5/47 um, six small MOS devices and two bleeds. The segments sit in the core row beside the holder's reference resistor, which makes that row 431.5 um wide and sets the width of the cell, so the cell grew from 361.7 x 230.2 um, 83,265 um2 (the sign-off of `.ci/run` on a clean clone of commit 47c8648), to 423.6 x 224.1 um.
+
+With 24 units a loop transistor the cell was 318.5 x 221.1 um, 70,439 um2, once the IB pin and its mirror were added (`make layout` at commit 78c14e0), and 308.1 x 224.3 um, 69,107 um2, before them (`signoff run signoff/pwl_cell.toml -j 2` on the working tree of commit 84da147 with the common-centroid mirrors). Before the common-centroid mirrors it was 308.1 x 219.3 um, 67,567 um2 (`signoff run signoff/pwl_cell.toml` at commit ab72bb1). The area stretch row asks for at most 10,000 um2, which the sized cell misses by a factor of 9.5 (the first cut, with 16 units a loop transistor, took 44,501 um2 at commit e3aa3b2). Most of the area is taken by the wide mirror devices (200 to 600 um of width, up to 4 um long) and by the two HBT arrays with their dummy rings.
 
 ## Checks of the layout
 
