@@ -477,7 +477,7 @@ The last two columns give what the project has done with each case.
      - studies/convergence_count.py and the page Convergence of the DC benches. Every sign-off bench runs on the
        extracted netlist and fails on a sweep that stops.
      - Open. On the schematic 3 of 216 runs stop (5 benches and 3 further programmings at the 27 corner points),
-       and ngspice falls back on gmin stepping 3.3 times a run. On the extracted netlist none of 135 runs stops.
+       and ngspice falls back on gmin stepping 3.3 times a run. On the extracted netlist none of the 135 runs of the benches' programmings stops, and one of 216 runs of eight further programmings does (100/300 uA at ff, -40 C, 1.62 V).
    * - R15-2 One run gives no data
      - The review's bench of 50/350 uA at ss, 27 C, 1.98 V (I_H = 100 uA) stops at its first point, ix = 0, after
        every fallback of ngspice. A lone operating point at ix = 0 converges, and a sweep that starts at 6 uA

@@ -227,7 +227,7 @@ def test_stopped_point_read():
 
 
 def test_failure_has_no_figures():
-    failure = Failure("dc_50_350_shifted", "ss_m40C_1.62V", ("Timestep too small",), "vsweep = 1", "/tmp/run")
+    failure = Failure("dc_50_350_shifted", "ss_m40C_1.62V", ("Timestep too small",), "vsweep = 1", "build/narrow_span/cost/run")
     with pytest.raises(BreakdownError, match="ngspice failed"):
         failure["slope_error_pct"]
     row = [("As designed", frozenset(), figures(), failure)]
