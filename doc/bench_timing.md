@@ -6,6 +6,8 @@ This report is written by hand from the runs it names. It gives the points and C
 
 With the fixed holder bias and 32 units a loop transistor (issue of the I_H range), `taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit f9827a5, with ../shared beside it, did not end within 100 minutes. It was stopped after 101 minutes of wall time (from 17:12 to 18:53), when the tests (295 s) and the build (29 s) were done, and in the sign-off lock, DRC, LVS, pex and LEF had passed and the benches dc_150_250, dc_50_350, ac and pex had run, while e34_loop was still running and dc_ih50_150_250, dc_ih150_150_250 and the faults had not started. On cores 2 to 7 the same script on a clean clone of commit 43ec859, the same design, took 2,619 s (43.6 min): 2 s for the packages, 257 s for the tests, 21 s for the build and 2,339 s for the sign-off (spec 1,060 s, faults 1,278 s), with SIGNOFF OPEN and only the six rows of dc_250_300 open. The two-core run is over the plan's budget of 60 minutes on two cores, and the cause is the cost of a DC run on the extracted netlist. Other runs shared the machine's other six cores for most of that time (the corner-crossing study, the E34 window study, the Verilog-A fit, the model predictions and a `.ci/run` on cores 2 to 7).
 
+With the level-shifted rectifiers and the bench dc_250_300 (issue 15), `.ci/run` on a clean clone of commit f4b3581 on all eight cores took 3,428 s (57.1 min): 4 s for the packages, 383 s for the tests, 16 s for the build and 3,025 s for the sign-off (spec 1,429 s, faults 1,596 s), with SIGNOFF PASS. Other runs shared the machine for part of that time (a convergence count on two cores during the tests and a start of the spec, one ngspice run until the spec's middle, and the narrow-span page on two cores during the faults). Each fault of a Q2 emitter area runs only its own bench, dc_150_250, at the 27 corner points on the extracted netlist, and took 1,306 s of wall time for the fault of 150/250 uA. The run ended 2.9 minutes inside the budget of 60 minutes, so the time of CI is an open item. The extracted netlist of commit 38bfb79 holds 11,070 wire resistors, and its DC runs take most of the sign-off.
+
 | Bench or step | Runs of a sign-off | CPU s a run | Run |
 |---|---|---|---|
 | dc_150_250, 32 units | 27 + 40 | 16.3 | the deck of the sign-off of commit 47c8648 at ff, 125 C, 1.98 V, run again alone (`/usr/bin/time ngspice -b`) |
