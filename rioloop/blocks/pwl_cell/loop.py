@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rioloop.blocks.pwl_cell.programming import IB, LOOP
+from rioloop.blocks.pwl_cell.programming import IB, LOOP, VCE_START
 from rioloop.sim import ngspice
 
 BREAK = "SG_BREAK"
@@ -20,6 +20,17 @@ SINK = re.compile(r"(?i)^e34(__\w+)?$")
 # 1.62 V for 50/350, so the steps stay those of the 20 us run.
 START_WINDOW_US = 6.0
 SETTLE_SHARE = 0.01
+
+# The turn-on with the supply up starts from the operating point with every current off, steps the four currents
+# on in STEP_NS after STEP_DELAY_NS, and runs for TURN_ON_WINDOW_US after the step. Each source has the output
+# resistance and capacitance of a DAC output, and the ix sink that of a sensor.
+STEP_DELAY_NS = 50.0
+STEP_NS = 10.0
+TURN_ON_WINDOW_US = 1.0
+SOURCE_OHM, SOURCE_F, SINK_OHM, SINK_F = 1e6, 1e-12, 1e6, 2e-12
+
+# Nodes of the bench on which the cell's pins are placed, in the order of its ports
+DUT_NODES = ("vdd", "0", "ib", "ih", "il", "ir", "ix", "i1", "i2")
 
 
 class LoopError(RuntimeError):
@@ -138,6 +149,78 @@ def _bench(header, cell, programming, ix, vdd, analysis, solver="klu"):
     return "\n".join(lines) + "\n.end\n"
 
 
+def hbt_probes(netlist, cell="pwl_cell"):
+    """Probes of the collector and emitter of every npn13G2 of the cell, each pair once, from a schematic or
+    extracted netlist, for the cell placed as xdut on DUT_NODES."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b([^\n]*)\n(.*?)^\.ends", text)
+    if not match:
+        raise LoopError(f"{netlist} has no subcircuit {cell}")
+    ports = [port.upper() for port in match.group(1).split()]
+    if len(ports) != len(DUT_NODES):
+        raise LoopError(f"{netlist}: {cell} has {len(ports)} ports, where the bench places it on {len(DUT_NODES)}")
+
+    # probe a port on the bench's node, and an inner net inside xdut
+    def probe(net):
+        if net.upper() not in ports:
+            return f"v(xdut.{net})"
+        node = DUT_NODES[ports.index(net.upper())]
+        return "0" if node == "0" else f"v({node})"
+
+    pairs = []
+    for line in match.group(2).replace("\n+", " ").split("\n"):
+        words = line.split()
+        if words and words[0][0] in "xX" and any(word.lower() == "npn13g2" for word in words[1:]):
+            if len(words) < 6:
+                raise LoopError(f"{netlist}: the HBT line {line.strip()!r} has no collector, base, emitter and substrate")
+            pairs.append((probe(words[1]), probe(words[3])))
+    if not pairs:
+        raise LoopError(f"{netlist}: the subcircuit {cell} holds no npn13G2")
+    return sorted(set(pairs))
+
+
+def _turn_on_bench(header, cell, programming, ix, vdd, pairs, solver="klu"):
+    """The deck of one turn-on with the supply up; it writes the highest VCE of all pairs and both outputs."""
+    if solver not in ("klu", "default"):
+        raise LoopError(f"no solver {solver!r}")
+    start, end = STEP_DELAY_NS * 1e-9, (STEP_DELAY_NS + STEP_NS) * 1e-9
+    lines = ["* HBT VCE while the currents turn on", header, cell, f"vdd vdd 0 {vdd}"]
+    for name, value in (("ib", IB), ("ih", programming.ih), ("il", programming.il), ("ir", programming.ir)):
+        lines += [f"i{name} vdd {name} pwl(0 0 {start:g} 0 {end:g} {value:g})", f"r{name} vdd {name} {SOURCE_OHM:g}",
+                  f"c{name} {name} 0 {SOURCE_F:g}"]
+    lines += [f"iix ix 0 {ix:g}", f"rix ix 0 {SINK_OHM:g}", f"cix ix 0 {SINK_F:g}",
+              "vmeter1 load1 i1 0", "vmeter2 load2 i2 0",
+              "xload1 load1 load1 vdd vdd sg13_hv_pmos w=400u l=1u ng=40",
+              "xload2 load2 load2 vdd vdd sg13_hv_pmos w=400u l=1u ng=40",
+              f"xdut {' '.join(DUT_NODES)} pwl_cell", ".options klu" if solver == "klu" else "*",
+              ".control", "set num_threads=1", "set wr_singlescale", "option method=gear", "option reltol=1e-4",
+              f"tran 2n {end + TURN_ON_WINDOW_US * 1e-6:g}", "let vce_max = 0 * time"]
+    for collector, emitter in pairs:
+        lines += [f"let vce = {collector} - {emitter}", "let vce_max = (vce gt vce_max) * vce + (vce le vce_max) * vce_max"]
+    lines += ["wrdata turn_on.txt vce_max i(vmeter1) i(vmeter2)", ".endc"]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def turn_on_peak(path):
+    """Highest VCE from the start of the step to the end of a turn-on, with its time after the step in ns; the
+    outputs must have settled before the end."""
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise LoopError(f"{path} can't be read: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 10:
+        raise LoopError(f"{path} is not a time column with the highest VCE and both outputs")
+    if not np.all(np.isfinite(data)):
+        raise LoopError(f"{path} holds a value that is not a number")
+    time, vce, total = data[:, 0], data[:, 1], data[:, 2] + data[:, 3]
+    after = time >= STEP_DELAY_NS * 1e-9
+    if not after.any():
+        raise LoopError(f"{path} ends before the step at {STEP_DELAY_NS:g} ns")
+    settle_time(time[after], total[after])
+    index = np.flatnonzero(after)[np.argmax(vce[after])]
+    return float(vce[index]), float(time[index] * 1e9 - STEP_DELAY_NS)
+
+
 def _ngspice(folder, deck, fallback=None):
     """Run a deck; where it fails and a fallback deck is given (the same run on ngspice's default solver), run
     that in its place, and fail only if both fail."""
@@ -166,8 +249,10 @@ def _complex(path):
 
 
 def measure(folder, header_path, netlist, vdd):
-    """Worst phase margin over the loop programmings at their largest sink currents, and the slowest start."""
+    """Worst phase margin over the loop programmings at their largest sink currents, the slowest start, and the
+    highest HBT VCE while the currents turn on with the supply up."""
     header = Path(header_path).read_text()
+    pairs = hbt_probes(netlist)
     broken, _ = broken_cell(netlist)
     intact = Path(netlist).read_text()
     margins, starts = [], []
@@ -188,23 +273,32 @@ def measure(folder, header_path, netlist, vdd):
         start = settle_time(data[:, 0], data[:, 1] + data[:, 2]) * 1e6
         print(f"loop: {name} starts in {start:.3g} us", flush=True)
         starts.append(start)
-    return min(margins), max(starts)
+    peaks = []
+    for name, programming in VCE_START.items():
+        place = Path(folder) / f"turn_on_{name}"
+        bench = (header, intact, programming, (programming.il + programming.ir) / 2, vdd, pairs)
+        _ngspice(place, _turn_on_bench(*bench, "klu"), _turn_on_bench(*bench, "default"))
+        peak, after = turn_on_peak(place / "turn_on.txt")
+        print(f"loop: {name} turning on with the supply up: highest VCE {peak:.4g} V, {after:.3g} ns after the step", flush=True)
+        peaks.append(peak)
+    return min(margins), max(starts), max(peaks)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="rioloop.blocks.pwl_cell.loop", description="print the E34 loop's phase margin and start-up time")
+    parser = argparse.ArgumentParser(prog="rioloop.blocks.pwl_cell.loop", description="print the E34 loop's phase margin, its start-up time and the HBT VCE of a turn-on")
     parser.parse_args(argv)
     given = ngspice.command_bench("rioloop.blocks.pwl_cell.loop")
     if given is None:
         return 2
     folder, header, netlist, vdd = given
     try:
-        margin, start = measure(folder, header, netlist, vdd)
+        margin, start, vce = measure(folder, header, netlist, vdd)
     except (LoopError, OSError, ValueError) as error:
         print(f"rioloop.blocks.pwl_cell.loop: {error}", file=sys.stderr)
         return 1
     print(f"e34_phase_margin_deg = {margin:.6g}")
     print(f"e34_start_us = {start:.6g}")
+    print(f"vce_start_v = {vce:.6g}")
     return 0
 
 

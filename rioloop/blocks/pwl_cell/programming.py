@@ -109,6 +109,9 @@ RELEASE1 = ("150_250", "50_350")
 # The E34 loop bench runs the release 1 cases and the highest sink current at the top of the I_H range
 LOOP = {name: PROGRAMMINGS[name] for name in RELEASE1} | {"ih150_50_350": Programming("ih150_50_350", 150e-6, 50e-6, 350e-6)}
 
+# The turn-on with the supply up runs the release 1 cases and the top of the I_H range, each with ix mid-ramp
+VCE_START = {name: PROGRAMMINGS[name] for name in (*RELEASE1, "ih150_150_250")}
+
 
 def parse(name):
     """The programming named as the benches name theirs: L_R in uA at I_H = 100 uA, or ihH_L_R."""
