@@ -27,8 +27,9 @@ Findings of the plan's review
    * - 1 Off output breaks the VCE limit
      - Without a cascode, VCE of the off HBT is 1.54 V at tt, 27 C, 1.98 V.
      - binding row
-     - An sg13_hv_nmos cascode with its gate at VDD in each output (out_cascode).
-     - Rows vce_150_250 and vce_50_350 at every corner.
+     - An sg13_hv_nmos cascode in each output (out_cascode), its gate at VCG, two diode drops above VSS (see
+       R30-0).
+     - Rows vce_150_250 and vce_50_350 at every corner, and vce_start.
      - Covered. Met at every corner on the extracted netlist, worst 1.304 V at ff, 125 C, 1.98 V (sign-off run).
    * - 2 Rectifier knee too soft when hot
      - With 400/8 um copies at full current, the off output is 1.11% of I_H at ff, 125 C, 1.98 V.
@@ -532,4 +533,58 @@ The last two columns give what the project has done with each case.
        the 3.3 V of the sg13_hv devices. The HBTs' VCE is held by the vce rows.
      - tests/test_design.py (test_netlist_has_no_ideal_element reads every device line of the rendered netlist as
        npn13G2, sg13_hv_nmos, sg13_hv_pmos, rppd or cap_cmim) and the vce rows at every corner point.
+     - Held.
+
+Findings of the review of the output cascode gate
+-------------------------------------------------
+
+The bias of the output cascode gates (issue 30) is a change of the architecture. A review read only the
+requirements, the plan and a proposal that describes the stack of VCG, with its rendered schematic netlist. It
+ran its own benches of that netlist and of a copy with the gates at VDD: turn-ons from every current off at the
+27 corner points and four crossings, every order of the four input currents, supply ramps and steps, DC sweeps of
+the five bench programmings and of five programmings at the corners of the range, loop-break AC runs and output
+pins held low. It ran neither the extracted netlist nor a Monte Carlo. R30-0 is the fault that the change mends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 8 20 18 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R30-0 Turn-on with the supply up
+     - Gates at VDD: VCE 1.533 V at ff, 125 C, 1.98 V (extracted).
+     - binding row
+     - Gates at VCG.
+     - vce_start.
+     - Fixed.
+   * - R30-1 Plateau at a corner of the programming range
+     - With ss MOS and bcs passives at 125 C, 1.62 V and I_H = 150 uA, the plateau reads 2.012% of I_H at
+       250/300 uA and 2.002% at 100/150 uA on the schematic (2.011% and 2.001% with the gates at VDD). The tail
+       copy at 150 uA is short, because an ideal tail reads 0.20%.
+     - margin
+     - None in this change, which does not cause it. The tail copy at 150 uA needs its diode's drain voltage or a
+       lower saturation voltage.
+     - None. No bench runs these two programmings. The programming grid records the same corner for its
+       programmings of m = 3.
+     - Open.
+   * - R30-2 Schematic sweeps stop or read false
+     - Of 315 DC sweeps of the bench programmings at seven corner sets, 3 stop at a relative tolerance of 1e-4
+       (2 with the gates at VDD), among them tt, 125 C, 1.98 V at 50/350 uA. At the default tolerances the sweep
+       of 50/350 uA with ss MOS and bcs passives at 27 C, 1.98 V alternates between points and reads a slope of
+       7.3%. With selft=0 on every npn13G2 all 315 converge.
+     - convergence
+     - None in this change. The sign-off benches run on the extracted netlist, where no run of the sign-off
+       stopped. selft=0 belongs to the repair of the sign-off cost.
+     - As R15-1.
+     - Open, with R15-1.
+   * - R30-3 The gates leave VDD at hot, fast corners at 1.62 V
+     - Claim of the proposal. VCG is 1.494 V at ff, 125 C, 1.62 V, so the on-side VCE falls from 0.472 to
+       0.372 V there. No output row moves by more than 0.024 points.
+     - margin
+     - None needed.
+     - The DC rows at every corner point.
      - Held.

@@ -54,8 +54,13 @@ def test_shift_by_hand(design, model):
 
 
 def test_release1_terms_give_the_release1_model(design):
-    # the release 1 model predicted these figures of 150/250 at tt (Model predictions against ngspice, commit 755ed26)
-    found = predict(design, TYPICAL, PROGRAMMINGS["150_250"], off=RELEASE1_TERMS)
+    # the release 1 model predicted these figures of 150/250 at tt (Model predictions against ngspice, commit 755ed26),
+    # with the output cascode gates at VDD as they were then
+    release1 = copy.deepcopy(design)
+    release1["cell"]["output_cascode_gate"] = "VDD"
+    for name in design_file.OUTPUT_GATE_STACK:
+        release1["device"].pop(name)
+    found = predict(release1, TYPICAL, PROGRAMMINGS["150_250"], off=RELEASE1_TERMS)
     print("release 1 terms at tt:", {name: round(found[name], 4) for name in ("slope_error_pct", "breakpoint_error_pct", "plateau_error_pct")})
     assert found["slope_error_pct"] == pytest.approx(1.284, abs=2e-3)
     assert found["breakpoint_error_pct"] == pytest.approx(0.4474, abs=2e-4)
@@ -139,3 +144,32 @@ def test_tables_without_a_shift_resistor_fail(design):
     with pytest.raises(ngspice.SimulationError, match="shift"):
         devices.load(TYPICAL, [], {"holder_reference": design["resistor"]["holder_reference"]})
     print("resistor table without shift refused")
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, ngspice.corners(LIMITS)["ff"].at(vdd=1.98, temp=125)], ids=["tt", "ff_125C_1.98V"])
+def test_output_cascode_gate_against_ngspice(tmp_path, design, corner):
+    # the stack of VCG alone, with SN held where the model puts it, solved by ngspice at the same corner
+    model = CellModel(design, tables_for(design, corner), corner.vdd)
+    found = model.sweep(PROGRAMMINGS["150_250"], np.array([200e-6]))
+    sn, vcg = float(found["sn"][0]), float(found["vcg"])
+    devices_of = design["device"]
+
+    def line(name, drain, gate, source, kind, body):
+        device = devices_of[name]
+        return (f"x{name} {drain} {gate} {source} {body} sg13_hv_{kind} w={design_file.width(device):g}u "
+                f"l={device['l']:g}u ng={device['fingers']}")
+
+    body = "\n".join([f"vdd vdd 0 {corner.vdd:g}", f"vsn sn 0 {sn:.6f}",
+                      line("out_gate_source", "vcg", "sn", "vdd", "pmos", "vdd"),
+                      line("out_gate_upper", "vcg", "vcg", "cgm", "nmos", "0"),
+                      line("out_gate_lower", "cgm", "cgm", "0", "nmos", "0"),
+                      ".control", "op", "print v(vcg)", ".endc"])
+    outcome = ngspice.run_batch([ngspice.Run("stack", body, corner)], tmp_path, workers=1)[0]
+    assert outcome.ok, outcome.errors
+    simulated = float(outcome.log.split("v(vcg) = ")[1].split()[0])
+    print(f"{corner.label()}: SN {sn:.4f} V, VCG model {vcg:.4f} V, ngspice {simulated:.4f} V")
+    assert vcg == pytest.approx(simulated, abs=0.01)
+
+    # at the hot, fast corner the stack holds the gates well below VDD
+    if corner.process == "ff":
+        assert vcg < corner.vdd - 0.3

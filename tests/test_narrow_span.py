@@ -37,9 +37,13 @@ def test_release1_variant(netlist):
     text = narrow_span.variant(netlist, RELEASE1_TERMS)
     removed = len(devices_of(netlist)) - len(devices_of(text))
     print(f"release 1 netlist: {removed} device lines removed")
-    assert removed == 12
+
+    # the shift networks and bleeds go; the shift bias stays, because the output cascode gate stack hangs on SN
+    assert removed == 10
     assert re.search(r"(?m)^xrect_a_diode NA NA VDD ", text) and re.search(r"(?m)^xrect_b_copy BC NB VSS ", text)
-    assert not any(re.search(r"\b(GA|GB|SN)\b", line) for line in devices_of(text))
+    assert not any(re.search(r"\b(GA|GB)\b", line) for line in devices_of(text))
+    users = sorted(line.split()[0] for line in devices_of(text) if re.search(r"\bSN\b", line))
+    assert users == ["xib_shift", "xout_gate_source", "xshift_bias"]
 
 
 @pytest.mark.parametrize("term,kept,moved", [("shift_b", "GA", "NB"), ("shift_a", "GB", "NA")])

@@ -138,6 +138,45 @@ def _compliance_section(outputs, revision, run=RUN):
             f"at the output's full current: {check}.", ""]
 
 
+def breakdown(values, limits=LIMITS):
+    """(DC, turn-on) highest VCE of a run's values.csv, each as (value, row, where): the DC rows read the ix sweeps,
+    the turn-on row vce_start; a run without either raises."""
+    import tomllib
+
+    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
+    found = {"dc": None, "turn_on": None}
+    for name, where, value in report.entries(values, DatasheetError):
+        figure = rows.get(name, {}).get("figure", "")
+        kind = "turn_on" if name == "vce_start" else "dc" if figure.startswith("dc_") and figure.endswith(".vce_max_v") else None
+        if kind and (found[kind] is None or value > found[kind][0]):
+            found[kind] = (value, name, where)
+    missing = [kind for kind, entry in found.items() if entry is None]
+    if missing:
+        raise DatasheetError(f"{values} has no {' and no '.join('vce_start' if kind == 'turn_on' else 'DC vce' for kind in missing)} row")
+    return found["dc"], found["turn_on"]
+
+
+def _breakdown_section(values, files, limits=LIMITS):
+    import tomllib
+
+    dc, turn_on = breakdown(values, limits)
+    limit = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}["vce_start"]["max"]
+    lines = ["## Breakdown margin", "",
+             "The output cascode gates sit at VCG, the top of two diode-connected sg13_hv_nmos on VSS, so the collector "
+             "of an output that is off rests a gate-source voltage below VCG and not below VDD. The highest VCE of any HBT "
+             f"is held to {limit:g} V in two conditions.", "",
+             "| Condition | Highest VCE (V) | Row | Where |", "|---|---|---|---|",
+             f"| DC: ix swept from 0 to I_R + S/2 at each programming of the DC benches, off states included | {dc[0]:.4g} | {dc[1]} | {dc[2]} |",
+             "| Turn-on with VDD up: IB, IH, IL and IR step from zero in 10 ns, each source with 1 Mohm and 1 pF at its "
+             "output, ix drawn mid-ramp by a sink with 1 Mohm and 2 pF, 150/250 and 50/350 uA at I_H = 100 uA and "
+             "150/250 uA at I_H = 150 uA, read from the step to 1 us after it "
+             f"| {turn_on[0]:.4g} | {turn_on[1]} | {turn_on[2]} |", ""]
+    if turn_on[0] > limit:
+        lines += [f"This turn-on fails the row vce_start: VCE passes {limit:g} V at {turn_on[2]}.", ""]
+    lines += ["VCE of Q1 and Q2 across the DC sweeps:", "", f"![VCE]({files[2].relative_to(ROOT / 'doc')})", ""]
+    return lines
+
+
 def document(revision, run=RUN, outputs=None):
     """The datasheet text, with every row's worst value by corner from the run, and the output compliance of
     rioloop.blocks.pwl_cell.compliance when given."""
@@ -180,8 +219,5 @@ def document(revision, run=RUN, outputs=None):
              "## Mismatch", "",
              "The right breakpoint of i2 over the 40 samples of the run:", "",
              f"![breakpoint shifts]({files[1].relative_to(ROOT / 'doc')})", "",
-             "## Breakdown margin", "",
-             "VCE of Q1 and Q2 across the sweep, off states included, against the 1.5 V limit. The output cascodes hold the off "
-             "transistor's collector one gate-source voltage below VDD.", "",
-             f"![VCE]({files[2].relative_to(ROOT / 'doc')})", ""]
+             *_breakdown_section(values, files)]
     return "\n".join(lines) + "\n"

@@ -11,14 +11,14 @@ MOS = ("ix_diode", "ix_copy_a", "ix_copy_b", "ix_cascode_b", "ix_keeper",
        "ih_diode", "ih_diode_cascode", "ih_tail", "ib_diode", "ib_bias_n", "ib_bias_p",
        "rect_a_diode", "rect_a_copy",
        "rect_b_diode", "rect_b_diode_cascode", "rect_b_copy", "rect_b_copy_cascode",
-       "turn_diode", "turn_copy", "out_cascode",
+       "turn_diode", "turn_copy", "out_cascode", "out_gate_source", "out_gate_upper", "out_gate_lower",
        "holder_bias_diode", "holder_bias_copy", "holder_reference_copy",
        "holder_follower", "holder_replica", "holder_shunt", "cascode_bias_p",
        "ib_shift", "shift_bias", "shift_a_source", "shift_a_sink", "shift_b_source", "shift_b_sink", "bleed")
 
 PMOS = {"ix_diode", "ix_copy_a", "ix_copy_b", "ix_cascode_b", "rect_a_diode", "rect_a_copy", "turn_diode", "turn_copy",
         "holder_bias_diode", "holder_bias_copy", "holder_reference_copy", "cascode_bias_p",
-        "shift_bias", "shift_a_source", "shift_b_source", "bleed"}
+        "shift_bias", "shift_a_source", "shift_b_source", "bleed", "out_gate_source"}
 
 # Devices drawn twice from one entry, as name_1 and name_2
 PAIRED = ("out_cascode", "bleed")
@@ -34,7 +34,10 @@ def kind(name):
 # Devices that only the cascoded breakpoint mirrors have
 MATCHING_CASCODES = ("ir_diode_cascode", "ir_copy_cascode", "il_diode_cascode", "il_copy_cascode")
 MATCHINGS = ("cascode", "plain")
-CASCODE_GATES = ("VDD", "VREF")
+
+# Gates of the output cascodes, and the devices that only the stack of VCG has
+CASCODE_GATES = ("VDD", "VREF", "VCG")
+OUTPUT_GATE_STACK = ("out_gate_source", "out_gate_upper", "out_gate_lower")
 
 # The diode of each input mirror is K times its copy.
 RATIOS = (("ix_diode", "ix_copy_a"), ("ix_diode", "ix_copy_b"),
@@ -87,7 +90,8 @@ def check(design, path="design"):
 
     # every MOS device of the topology, and nothing else
     devices = design.get("device", {})
-    wanted = [name for name in MOS if cell["matching"] == "cascode" or name not in MATCHING_CASCODES]
+    wanted = [name for name in MOS if (cell["matching"] == "cascode" or name not in MATCHING_CASCODES)
+              and (cell["output_cascode_gate"] == "VCG" or name not in OUTPUT_GATE_STACK)]
     missing = [name for name in wanted if name not in devices]
     unknown = [name for name in devices if name not in wanted]
     if missing or unknown:

@@ -175,6 +175,20 @@ class CellModel:
         vdd = self.vdd
         return bisect(lambda v: self.mos("ib_shift", gate_b, v) - self.mos("shift_bias", vdd - v, vdd - v), 0.0, vdd)
 
+    def cascode_gate(self, vref, sn):
+        """Gate of the output cascodes: VDD, VREF, or VCG, the top of two diodes on VSS fed from SN."""
+        vdd, gate = self.vdd, self.design["cell"]["output_cascode_gate"]
+        if gate == "VDD":
+            return vdd
+        if gate == "VREF":
+            return vref
+
+        def stack(top):
+            middle = bisect(lambda m: self.mos("out_gate_lower", m, m) - self.mos("out_gate_upper", top - m, top - m, m), 0.0, top)
+            return self.mos("out_gate_lower", middle, middle)
+
+        return float(bisect(lambda v: stack(v) - self.mos("out_gate_source", vdd - sn, vdd - v), 0.0, vdd))
+
     def sweep(self, programming, ix=None, passes=4, e34=None, vref=None):
         """Predicted sweep in the columns that rioloop.blocks.pwl_cell.measure reads, and the inner nodes of NA and NB.
         A given E34 (V) takes the place of the holder's solution, and a given VREF that of the reference's."""
@@ -261,6 +275,7 @@ class CellModel:
             nt = vdd - self.diode_voltage("turn_diode", np.maximum(turned, 1e-15))
 
         # translinear loop, holder and output stack, solved together by passes
+        gate_c = self.cascode_gate(vref, sn)
         e34, sg = np.full_like(ix, 0.3 if forced is None else forced), np.full_like(ix, 0.7)
         b1, b2, e12 = np.full_like(ix, 1.0), np.full_like(ix, 1.0), np.full_like(ix, 0.28)
         c1, c2 = np.full_like(ix, 1.0), np.full_like(ix, 1.0)
@@ -292,7 +307,6 @@ class CellModel:
 
             # output stack: bench load, cascode, collector
             pins = [vdd - bisect(lambda v: self.load.current(v, v, 0.0, LOAD_FINGERS) - current, 0.0, vdd) for current in (i1, i2)]
-            gate_c = vdd if self.design["cell"]["output_cascode_gate"] == "VDD" else vref
             c1 = bisect(lambda v: current_gap(self, v, gate_c, pins[0], i1, "out_cascode_1"), e12, pins[0])
             c2 = bisect(lambda v: current_gap(self, v, gate_c, pins[1], i2, "out_cascode_2"), e12, pins[1])
 
@@ -314,7 +328,7 @@ class CellModel:
         return {"ix": ix, "i1": i1, "i2": i2, "v(ix)": vdd - gate_x, "v(xdut.c1)": c1, "v(xdut.c2)": c2, "v(xdut.e12)": e12,
                 "v(xdut.b1)": b1, "v(xdut.b2)": b2, "v(xdut.e34)": e34, "i3": i3, "i4": i4, "na": na, "nb": nb,
                 "ga": ga, "gb": gb, "sn": np.full_like(ix, float(sn)), "nt": nt, "vref": vref, "gate_b": gate_b,
-                "gate_r": gate_r, "gate_l": gate_l, "vbp": vbp, **inner}
+                "gate_r": gate_r, "gate_l": gate_l, "vbp": vbp, "vcg": gate_c, **inner}
 
 
 def current_gap(model, collector, gate, pin, current, instance):

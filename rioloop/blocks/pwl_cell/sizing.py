@@ -28,8 +28,14 @@ SPACE = {
     "rectifier_fingers": [10, 20, 30],
     "rectifier_length": [1.0, 2.0, 3.0],
     "matching": ["cascode", "plain"],
-    "output_cascode_gate": ["VDD", "VREF"],
+    "output_cascode_gate": ["VCG", "VREF"],
 }
+
+# The stack of VCG at its committed sizes; a gate at VDD is left out of the search, because the turn-on with the
+# supply up, which the search does not run, puts an off collector 1.53 V above E12 with it
+OUTPUT_GATE_SIZES = {"out_gate_source": {"fingers": 2, "finger_w": 10.0, "l": 2.0},
+                     "out_gate_upper": {"fingers": 1, "finger_w": 10.0, "l": 2.0},
+                     "out_gate_lower": {"fingers": 1, "finger_w": 10.0, "l": 4.0}}
 
 
 class SizingError(ValueError):
@@ -117,6 +123,13 @@ def apply(base, choice):
         set_device(name, max(1, fingers // 2), length)
     for name in ("rect_b_diode_cascode", "rect_b_copy_cascode"):
         set_device(name, fingers, 0.45)
+
+    # output cascode gate stack, kept at its base sizes where the base has it
+    for name, size in OUTPUT_GATE_SIZES.items():
+        if choice["output_cascode_gate"] == "VCG":
+            devices[name] = dict(devices.get(name, size))
+        else:
+            devices.pop(name, None)
     return design_file.check(design)
 
 
@@ -315,7 +328,7 @@ def propose(base, report=say, cache=None):
 
     names = ("units", "ratio", "ix_length", "ix_copy_width", "breakpoint_length", "breakpoint_copy_width")
     for values in itertools.product(*(SPACE[name] for name in names)):
-        choice = fixed | dict(zip(names, values)) | {"matching": "cascode", "output_cascode_gate": "VDD"}
+        choice = fixed | dict(zip(names, values)) | {"matching": "cascode", "output_cascode_gate": "VCG"}
         candidates.append((gate_area(apply(base, choice)), choice))
     candidates.sort(key=lambda entry: entry[0])
     report(f"proposal: {len(candidates)} candidates, smallest gate area first")

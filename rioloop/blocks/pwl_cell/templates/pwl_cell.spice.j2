@@ -77,6 +77,14 @@ xq4_{{ unit }} B2 B2 E34 VSS npn13G2
 * output cascodes
 {{- mos("nmos", "out_cascode", "I1", cell.output_cascode_gate, "C1", "out_cascode_1") }}
 {{- mos("nmos", "out_cascode", "I2", cell.output_cascode_gate, "C2", "out_cascode_2") }}
+{%- if cell.output_cascode_gate == "VCG" %}
+
+* output cascode gate, two diode drops above VSS and fed from the shift bias; below VDD it keeps the collector of
+* an output that is off clear of breakdown while E12 falls at turn-on
+{{- mos("pmos", "out_gate_source", "VCG", "SN", "VDD") }}
+{{- mos("nmos", "out_gate_upper", "VCG", "VCG", "CGM") }}
+{{- mos("nmos", "out_gate_lower", "CGM", "CGM", "VSS") }}
+{%- endif %}
 
 * E34 holder
 {{- mos("pmos", "holder_bias_diode", "PB", "PB", "VDD") }}

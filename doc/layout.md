@@ -1,6 +1,6 @@
 # Layout of the cell
 
-The cell is drawn whole by its layout recipe `rioloop/blocks/pwl_cell/layout.py` (`make layout`) with the shared layout machinery of `rioloop/layout/` from the rendered schematic, with the SG13_dev PCells of the kit. The HBT core sits in the middle: the Q1/Q2 array and the Q3/Q4 array, each of 4 x 16 unit npn13G2 devices (Nx = 1, 32 units a transistor) in a checkerboard, point-symmetric about the array's centre, with a full ring of dummy units and a ptap guard ring. The rppd reference and the cmim of the E34 holder sit beside the arrays. The hv PMOS devices are placed in two rows above the core inside one n-well, and the hv NMOS devices in three rows below it (see Device rows). Every mirror is interdigitated with its diode, and the IX, IR and IL mirrors are drawn on a common centroid with dummies at both ends (see Input and breakpoint mirrors). Nets run on Metal2 straps, Metal3 verticals and Metal4 trunks in a channel above and a channel below the core. Every pin and every net that a testbench probes (E12, E34, B1, B2, C1, C2, NA and NB) is labelled on its Metal4 trunk in the top cell.
+The cell is drawn whole by its layout recipe `rioloop/blocks/pwl_cell/layout.py` (`make layout`) with the shared layout machinery of `rioloop/layout/` from the rendered schematic, with the SG13_dev PCells of the kit. The HBT core sits in the middle: the Q1/Q2 array and the Q3/Q4 array, each of 4 x 16 unit npn13G2 devices (Nx = 1, 32 units a transistor) in a checkerboard, point-symmetric about the array's centre, with a full ring of dummy units and a ptap guard ring. The rppd reference and the cmim of the E34 holder sit beside the arrays. The hv PMOS devices are placed in two rows above the core inside one n-well, and the hv NMOS devices in two rows below it (see Device rows). Every mirror is interdigitated with its diode, and the IX, IR and IL mirrors are drawn on a common centroid with dummies at both ends (see Input and breakpoint mirrors). Nets run on Metal2 straps, Metal3 verticals and Metal4 trunks in a channel above and a channel below the core. Every pin and every net that a testbench probes (E12, E34, B1, B2, C1, C2, NA and NB) is labelled on its Metal4 trunk in the top cell.
 
 Q3 and Q4 are diode-connected: the collector current of Q3 (Q4) feeds the base net B1 (B2). The bases of each array are wired on tracks of their own, which join the collector vertical of the diode at one Metal3 bridge beside the middle row, and the label of B1 and B2 sits on that base wiring. The collector current of the diode then does not run through the wire between the bases of Q3 and the bases of Q1 that copy them, so the wire's drop does not enter the loop. With one shared vertical, the slope of the extracted netlist differed from the schematic's by 1.98% at ss (`signoff run` of the design of commit 121baa6, against a limit of 2%); with the base wiring of its own it differs by 0.017% at most (`signoff run --only spec` on the layout of commit 4bd059f with this change, 24 December).
 
@@ -66,13 +66,12 @@ Both columns are the figures of `signoff run signoff/pwl_cell.toml --only spec` 
 
 | NMOS row, from the channel outwards | Devices | Tie strips |
 |---|---|---|
-| 1 | the cascodes ir_copy_cascode, il_copy_cascode, ih_diode_cascode, rect_b_diode_cascode, rect_b_copy_cascode, out_cascode_1 and out_cascode_2, the IH mirror (ih_diode and ih_tail), the IB mirror (ib_diode, ib_bias_n and ib_bias_p), the rect_b mirror (rect_b_diode and rect_b_copy), holder_follower, holder_replica, holder_shunt and ix_keeper | its own, wired to the VSS trunk, and the strip of row 2 on its far side |
-| 2 | the IR mirror (ir_diode and ir_copy) between ir_diode_cascode and il_diode_cascode | its own and the strip of row 3 on its far side |
-| 3, at the bottom edge of the cell | the IL mirror (il_diode and il_copy) | its own, toward row 2, only |
+| 1 | the cascodes ir_diode_cascode, ir_copy_cascode, il_diode_cascode, il_copy_cascode, ih_diode_cascode, rect_b_diode_cascode, rect_b_copy_cascode, out_cascode_1 and out_cascode_2, the IH mirror (ih_diode and ih_tail), the IB mirror (ib_diode, ib_bias_n and ib_bias_p), the rect_b mirror (rect_b_diode and rect_b_copy), the shift devices ib_shift, shift_a_sink and shift_b_sink, the cascode gate diodes out_gate_upper and out_gate_lower, holder_follower, holder_replica, holder_shunt and ix_keeper | its own, wired to the VSS trunk, and the strip of row 2 on its far side |
+| 2, at the bottom edge of the cell | the IR mirror (ir_diode and ir_copy) and the IL mirror (il_diode and il_copy) side by side | its own, toward row 1, only |
 
-The largest N+ distance to a tie in the checks below lies at the bottom edge of NMOS row 3, at (160.0, 1.5) um (`python -m rioloop.checks.rules` on the layout of commit 2be0e3d). With the 12.5 um fingers of the IR and IL mirrors it is 15.2 um, at the same place (`make layout-checks` on the working tree of commit 84da147 with the common-centroid mirrors). With the 15/4.8 um fingers of the IR mirror it is 17.7 um, at (186.8, 1.5) um (`make layout-checks` at commit 47c8648).
+With the cascode gate diodes (issue 30) row 1 grew, and the fold that gives the smallest cell put the IR and IL mirrors side by side in one row, where they had been in rows of their own. The largest N+ distance to a tie in the checks below lies at the bottom edge of NMOS row 2, under the IR mirror, at (133.0, 1.5) um, 17.7 um from the tie strip (`make layout-checks` on the working tree of this change). With 12.5 um fingers in both mirrors and three rows it was 15.2 um, and with the 15/4.8 um fingers of the IR mirror 17.7 um (`make layout-checks` at commit 47c8648).
 
-The PMOS rows are stacked in the same way. The near row holds ix_cascode_b, the rect_a mirror, the turn mirror, the holder bias mirror (holder_bias_diode, holder_bias_copy and holder_reference_copy) and cascode_bias_p, and the far row, at the top edge of the cell, holds the IX mirror (ix_diode, ix_copy_a and ix_copy_b) and is tied on its channel side only.
+The PMOS rows are stacked in the same way. The near row holds ix_cascode_b, the rect_a mirror, the turn mirror, the shift bias block (shift_bias, shift_a_source, shift_b_source and out_gate_source), the bleeds bleed_1 and bleed_2, the holder bias mirror (holder_bias_diode, holder_bias_copy and holder_reference_copy) and cascode_bias_p, and the far row, at the top edge of the cell, holds the IX mirror (ix_diode, ix_copy_a and ix_copy_b) and is tied on its channel side only.
 
 ## Size
 
