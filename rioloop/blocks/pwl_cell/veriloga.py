@@ -229,7 +229,10 @@ def report(design):
              "slope of the kit's npn13G2 (VEF read from the kit). The parameters are fitted by least squares to the "
              "sweeps that rioloop.blocks.pwl_cell.model predicts for the programmings "
              f"{', '.join(PROGRAMMINGS)} at {describe(corners)}. The model sees only the temperature, so the fit folds "
-             "the process corners into its temperature terms. At -40 C it follows ss, and at 125 C it follows ff.", "",
+             "the process corners into its temperature terms. At -40 C it follows ss, and at 125 C it follows ff. "
+             "The fit covers these programmings only, and its residual is measured against the Python model, not the "
+             "transistors. At any other programming the model is not fitted, so check a result there on the transistor "
+             "netlist.", "",
              "| Parameter | Value |", "|---|---|"]
     lines += [f"| {name} | {value:.5g} |" for name, value in parameters.items()]
     lines += ["", f"The largest fit residual against rioloop.blocks.pwl_cell.model is {residual * 100:.2f}% of I_H.", "",
